@@ -1,0 +1,41 @@
+* SUPPLIES
+vvin vin_s 0 pwl(0 0 {t_vin} {vin_run})
+rvin vin_s vin 0.2
+vvinc vinc_s 0 pwl(0 0 {t_vin} {vin_run})
+rvinc vinc_s vinc 10
+vvddd vddd_s 0 pwl(0 0 {t_vin} {vddd_run})
+rvddd vddd_s vddd 10
+
+* REFERENCE AND TESTER TARGET
+vref ref_s 0 0.6
+rref ref_s ref 1k noisy=0
+vtarget target_s 0 1.2
+rtarget target_s vtrim 1k
+ctarget vtrim 0 1p
+
+* CONTROLS AT VDDD
+ven en_s 0 pwl(0 0 {t_en} 0 {t_en+2n} {vddd_run})
+ren en_s en 1k
+vmode mode_s 0 pwl(0 {fast*vddd_run} {t_mode} {fast*vddd_run} {t_mode+2n} {mode_after*vddd_run})
+rmode mode_s mode 1k
+vc0 c0_s 0 {vddd_run*(floor(code/1)-2*floor(code/2))}
+vc1 c1_s 0 {vddd_run*(floor(code/2)-2*floor(code/4))}
+vc2 c2_s 0 {vddd_run*(floor(code/4)-2*floor(code/8))}
+vc3 c3_s 0 {vddd_run*(floor(code/8)-2*floor(code/16))}
+vc4 c4_s 0 {vddd_run*(floor(code/16)-2*floor(code/32))}
+rc0 c0_s c0 1k
+rc1 c1_s c1 1k
+rc2 c2_s c2 1k
+rc3 c3_s c3 1k
+rc4 c4_s c4 1k
+vstrobe strobe_s 0 0
+rstrobe strobe_s strobe 1k
+
+* SRAM LOAD
+csram vout 0 {csram}
+
+* The SRAM sink keeps its current down to about 0.1 V and then gives way, as a
+* real sink does, so that a collapsed rail cannot be driven below ground.
+.subckt sram_sink RAIL VSS CTRL
+bsink RAIL VSS i = v(CTRL) * (1 - exp(-max(v(RAIL, VSS), 0) / 0.03))
+.ends sram_sink
