@@ -1,83 +1,105 @@
-ramrail_buffer follower loop, phase margin over the gate range
-.param ib={fast ? 2u : 0.5u} iref={fast ? 3u : 0.75u} ibf={fast ? 2u : 0.5u}
+ramrail_buffer follower loop, phase margin and follower error over the gate range
 .option method=gear reltol=1e-4
-
-* BENCH BIAS
-* NMOS mirrors fed by bench current sources stand in for ramrail_bias until it lands.
-IBB vin nbb {ib}
-RBB vin nbb 20meg
-XMB1 nbb nbb 0 0 sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMB2 ib nbb 0 0 sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-IBR vin nbr {iref}
-RBR vin nbr 20meg
-XMR1 nbr nbr 0 0 sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMR2 iref nbr 0 0 sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-IBF vin nbf {ibf}
-RBF vin nbf 20meg
-XMF1 nbf nbf 0 0 sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMF2 ibf nbf 0 0 sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+.csparam vin_run={vdd}
 
 * SUPPLY AND CONTROLS
 VIN vin 0 {vdd}
-VEN en 0 {vdd}
-REN en en_h 1k
-VA vas 0 0.5
-RA vas va 100k
+VDDD src_vddd 0 {vddd}
+RDDD src_vddd vddd 10
+VEN src_en 0 {vdd}
+REN src_en en_h 1k
+VMODE src_mode 0 {fast*vdd}
+RMODE src_mode mode_h 1k
+VA src_va 0 0.5
+RA src_va va 100k
+
+* The translator cannot lift VD above the replica's floor point, so the top of the
+* gate range is reached by forcing VD through 1 kohm with VA at zero.
+VDF src_vd 0 {vdd}
+RDF src_vd vd 1g
+
+* BIAS AND OTA BIAS INPUT
+XBIAS vin 0 vddd en_h mode_h ib_ota ib iref ibf enq_h ramrail_bias
+XOTAB ib_ota ib_ota vin vin sg13_hv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * DEVICE UNDER TEST
 * The 10 ohm return to 1.2 V stands in for the regulator holding VOUT.
-XB vin 0 va vd vg vout ib iref ibf en_h ramrail_buffer
+XB vin 0 va vd vg vout ib iref ibf enq_h ramrail_buffer
 XP vin 0 vg vout ramrail_pass
 RL vout vl 10
 VL vl 0 1.2
 IINJ 0 vg dc 0 ac 0
 
 .control
-let pm_worst = 1000
-let vd_worst = 0
-let vd_low = 10
-foreach vaval 0 0.3 0.45 0.6 0.75 0.85 0.95 1.0 1.05 1.1 1.2 1.3
-  alter VA dc = $vaval
-  op
-  let vdop = v(vd)
-  set plotop = $curplot
+let const.pm_worst = 1000
+let const.vd_worst = 0
+let const.vd_low = 10
+let const.vd_high = 0
+let const.err_worst = 0
 
-  * voltage injection
+* A negative entry forces VD to VIN plus that value.
+foreach point 0 0.45 0.5 0.55 0.6 0.65 0.7 0.8 0.9 1.0 1.05 1.1 1.2 -0.3 -0.15 -0.03
+  let pointval = $point
+  if pointval lt 0
+    alter VA dc = 0
+    let vforce = vin_run + pointval
+    alter VDF dc = $&vforce
+    alter RDF = 1k
+  else
+    alter VA dc = $point
+    alter RDF = 1g
+  end
+  op
+  let const.vd_now = v(vd)
+  let const.err_now = (v(vg) - v(vd))*1000
+  destroy $curplot
+
+  * VOLTAGE INJECTION
   alter @v.xb.vpfb[acmag] = 1
-  alter @iinj[acmag] = 0
+  alter IINJ acmag = 0
   ac dec 20 1k 2g
   let tv = -v(vg)/v(xb.fbi)
-  set plotv = $curplot
+  set pv = $curplot
 
-  * current injection
+  * CURRENT INJECTION
   alter @v.xb.vpfb[acmag] = 0
-  alter @iinj[acmag] = 1
+  alter IINJ acmag = 1
   ac dec 20 1k 2g
-  let ti = -(i(v.xb.vpfb) - 1)/i(v.xb.vpfb)
-  let tv = {$plotv}.tv
-  let vdv = {$plotop}.vdop
-  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let iy = -i(v.xb.vpfb)
+  let ti = (1 - iy)/iy
+  let loop = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
   let loopdb = db(loop)
   let loopph = 180/pi*cph(loop)
   meas ac fc when loopdb=0 fall=1
   meas ac phc find loopph at=fc
   let pm = 180 + phc
-  echo "point va=$vaval vd=$&vdv fc=$&fc pm=$&pm"
+  let vdv = const.vd_now
+  let errv = const.err_now
+  echo "point $point vd=$&vdv error_mv=$&errv fc=$&fc pm=$&pm"
 
-  * worst over the gate range
+  * WORST OVER THE GATE RANGE
   if vdv lt const.vd_low
     let const.vd_low = vdv
+  end
+  if vdv gt const.vd_high
+    let const.vd_high = vdv
   end
   if vdv ge 0.44
     if pm lt const.pm_worst
       let const.pm_worst = pm
       let const.vd_worst = vdv
     end
+    if abs(errv) gt abs(const.err_worst)
+      let const.err_worst = errv
+    end
   end
-  destroy $plotop $plotv
+  destroy $pv $curplot
 end
+
 echo "pm_deg = $&const.pm_worst"
 echo "pm_worst_vd = $&const.vd_worst"
+echo "follow_error_mv = $&const.err_worst"
 echo "vd_lowest = $&const.vd_low"
+echo "vd_highest = $&const.vd_high"
 .endc
 .end

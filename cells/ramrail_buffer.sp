@@ -43,7 +43,7 @@ XMIP2 XL FBI TP TP sg13_hv_pmos w=120u l=0.45u ng=12 as=25.8p ad=22.8p ps=145.2u
 XMTN TN NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; two units, 4 uA
 XMIN1 YR VD TN VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; 2 uA at 0.05 uA/um, gm/ID 26.8 of 28.1 at L 0.45u, tt table
 XMIN2 YL FBI TN VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; matched to XMIN1
-VPFB VG FBI 0  ; zero-volt probe where buffer_loop breaks the follower loop
+VPFB FBI VG 0  ; follower loop break for buffer_loop, VG is the driven side
 
 * SUMMING CIRCUIT
 XMSL YL IB VIN VIN sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; four units, 8 uA
@@ -58,7 +58,7 @@ XMCPA GP VBPC YR VIN sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=
 XMCPB GN VBPC YR VIN sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; matched to XMCPA
 XMCNA GP NREF XR VSS sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; 3 uA at 0.075 uA/um, gm/ID 24 at L 1u, tt table
 XMCNB GN NSELG XR VSS sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; class-AB amplifier, matched to XMCNA
-VPAB NSEL NSELG 0  ; zero-volt probe where classab_loop breaks the class-AB loop
+VPAB NSELG NSEL 0  ; class-AB loop break for classab_loop, NSEL is the driven side
 
 * MINIMUM SELECTOR
 XMSEN2 SENSE GN VSS VSS sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; output NMOS over k = 4

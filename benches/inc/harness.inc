@@ -1,9 +1,12 @@
 * SUPPLIES
-vvin vin_s 0 pwl(0 0 {t_vin} {vin_run})
+* The dc values are the running state for an operating point, the pwl edges the
+* power-up sequence of a transient.
+vvin vin_s 0 dc {vin_run} pwl(0 0 {t_vin} {vin_run})
 rvin vin_s vin 0.2
-vvinc vinc_s 0 pwl(0 0 {t_vin} {vin_run})
+cvin vin 0 1n   ; supply decoupling beside the macro
+vvinc vinc_s 0 dc {vin_run} pwl(0 0 {t_vin} {vin_run})
 rvinc vinc_s vinc 10
-vvddd vddd_s 0 pwl(0 0 {t_vin} {vddd_run})
+vvddd vddd_s 0 dc {vddd_run} pwl(0 0 {t_vin} {vddd_run})
 rvddd vddd_s vddd 10
 
 * REFERENCE AND TESTER TARGET
@@ -14,9 +17,9 @@ rtarget target_s vtrim 1k
 ctarget vtrim 0 1p
 
 * CONTROLS AT VDDD
-ven en_s 0 pwl(0 0 {t_en} 0 {t_en+2n} {vddd_run})
+ven en_s 0 dc {vddd_run} pwl(0 0 {t_en} 0 {t_en+2n} {vddd_run})
 ren en_s en 1k
-vmode mode_s 0 pwl(0 {fast*vddd_run} {t_mode} {fast*vddd_run} {t_mode+2n} {mode_after*vddd_run})
+vmode mode_s 0 dc {fast*vddd_run} pwl(0 {fast*vddd_run} {t_mode} {fast*vddd_run} {t_mode+2n} {mode_after*vddd_run})
 rmode mode_s mode 1k
 vc0 c0_s 0 {vddd_run*(floor(code/1)-2*floor(code/2))}
 vc1 c1_s 0 {vddd_run*(floor(code/2)-2*floor(code/4))}
