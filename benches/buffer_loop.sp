@@ -1,5 +1,5 @@
 ramrail_buffer follower loop, phase margin and follower error over the gate range
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .csparam vin_run={vdd}
 
 * SUPPLY AND CONTROLS
@@ -31,11 +31,12 @@ VL vl 0 1.2
 IINJ 0 vg dc 0 ac 0
 
 .control
-let const.pm_worst = 1000
-let const.vd_worst = 0
-let const.vd_low = 10
-let const.vd_high = 0
-let const.err_worst = 0
+* Figures that outlive each point's plots are kept as variables.
+set pm_worst = 1000
+set vd_worst = 0
+set vd_low = 10
+set vd_high = 0
+set err_worst = 0
 
 * A negative entry forces VD to VIN plus that value.
 foreach point 0 0.45 0.5 0.55 0.6 0.65 0.7 0.8 0.9 1.0 1.05 1.1 1.2 -0.3 -0.15 -0.03
@@ -50,8 +51,10 @@ foreach point 0 0.45 0.5 0.55 0.6 0.65 0.7 0.8 0.9 1.0 1.05 1.1 1.2 -0.3 -0.15 -
     alter RDF = 1g
   end
   op
-  let const.vd_now = v(vd)
-  let const.err_now = (v(vg) - v(vd))*1000
+  let vdn = v(vd)
+  let errn = (v(vg) - v(vd))*1000
+  set vd_now = "$&vdn"
+  set err_now = "$&errn"
   destroy $curplot
 
   * VOLTAGE INJECTION
@@ -73,33 +76,31 @@ foreach point 0 0.45 0.5 0.55 0.6 0.65 0.7 0.8 0.9 1.0 1.05 1.1 1.2 -0.3 -0.15 -
   meas ac fc when loopdb=0 fall=1
   meas ac phc find loopph at=fc
   let pm = 180 + phc
-  let vdv = const.vd_now
-  let errv = const.err_now
-  echo "point $point vd=$&vdv error_mv=$&errv fc=$&fc pm=$&pm"
+  echo "point $point vd=$vd_now error_mv=$err_now fc=$&fc pm=$&pm"
 
   * WORST OVER THE GATE RANGE
-  if vdv lt const.vd_low
-    let const.vd_low = vdv
+  if $vd_now lt $vd_low
+    set vd_low = "$vd_now"
   end
-  if vdv gt const.vd_high
-    let const.vd_high = vdv
+  if $vd_now gt $vd_high
+    set vd_high = "$vd_now"
   end
-  if vdv ge 0.44
-    if pm lt const.pm_worst
-      let const.pm_worst = pm
-      let const.vd_worst = vdv
+  if $vd_now ge 0.44
+    if pm lt $pm_worst
+      set pm_worst = "$&pm"
+      set vd_worst = "$vd_now"
     end
-    if abs(errv) gt abs(const.err_worst)
-      let const.err_worst = errv
+    if abs($err_now) gt abs($err_worst)
+      set err_worst = "$err_now"
     end
   end
   destroy $pv $curplot
 end
 
-echo "pm_deg = $&const.pm_worst"
-echo "pm_worst_vd = $&const.vd_worst"
-echo "follow_error_mv = $&const.err_worst"
-echo "vd_lowest = $&const.vd_low"
-echo "vd_highest = $&const.vd_high"
+echo "pm_deg = $pm_worst"
+echo "pm_worst_vd = $vd_worst"
+echo "follow_error_mv = $err_worst"
+echo "vd_lowest = $vd_low"
+echo "vd_highest = $vd_high"
 .endc
 .end

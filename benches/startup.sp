@@ -1,12 +1,13 @@
 ramrail start-up from enable
-.param t_vin=1u vin_run={vdd} vddd_run={vddd} t_en=5u t_mode=1 mode_after={fast} code=16
+.param powered=0 t_vin=1u vin_run={vdd} vddd_run={vddd} t_en=5u t_mode=1 mode_after={fast} code=16
 .param csram=100p iload_run=0
 .include benches/inc/harness.inc
 .include cells/ramrail_ldo.sp
 .option method=gear reltol=1e-4
 
 xdut vin 0 vout vddd ref vtrim en mode c0 c1 c2 c3 c4 strobe cmp ramrail_ldo
-iload vout 0 {iload_run}
+vctl ctl 0 pwl(0 0 {t_en} 0 {t_en+1u} {iload_run})
+xload vout 0 ctl sram_sink
 
 * CASES
 * Zero load with 100 pF of SRAM is the slowest to settle after an overshoot,
@@ -29,9 +30,9 @@ foreach case 1 2 3
     alterparam iload_run = 1m
   end
   reset
-  tran 20n 60u
-  meas tran vfinal avg v(vout) from=55u to=60u
-  meas tran vpeak max v(vout) from=5u to=60u
+  tran 20n 200u
+  meas tran vfinal avg v(vout) from=190u to=200u
+  meas tran vpeak max v(vout) from=5u to=200u
   let outside = abs(v(vout) - vfinal) > 0.02*vfinal
   let settle_us = (vecmax(time*outside) - 5u)*1e6
   let peak_mv = (vpeak - vfinal)*1000

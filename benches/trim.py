@@ -21,18 +21,23 @@ STEP = "50n"  # largest step that gives the same code and figures as 10 ns
 CODE_BITS = ("c4", "c3", "c2", "c1", "c0")
 
 # The RTL drives the code and strobe in place of the harness's fixed sources.
-HARNESS_DROPPED = ("vc0", "vc1", "vc2", "vc3", "vc4", "rc0", "rc1", "rc2", "rc3", "rc4", "vstrobe", "rstrobe")
+HARNESS_DROPPED = ("vcode", "bc0", "bc1", "bc2", "bc3", "bc4", "rc0", "rc1", "rc2", "rc3", "rc4", "vstrobe",
+                   "rstrobe")
 
-# Times in us. The clock rises at 0.5 us and every 1 us after it.
+# Times in us. The clock rises at 0.5 us and every 1 us after it, while the logic needs it. Its edges
+# cost time steps, so the search run starts it a few cycles before the search and the hold run stops
+# it once the code is loaded. The reset is asynchronous and sets the reset code without a clock.
 T_RESET = 1.5
 T_LOAD = 2.0
 T_ENABLE = 5.0
-T_TRIM = 25.0
+T_TRIM = 100.0
 SEARCH_CYCLES = 93  # two synchroniser cycles, one start cycle, five bits of 18 cycles
 SEARCH_STOP = T_TRIM + SEARCH_CYCLES + 1.5
-T_MODE = 25.0
-HOLD_STOP = 45.0
+T_MODE = 120.0
+HOLD_STOP = 170.0
 WINDOW = 4.0
+CLOCK_LEAD = 5  # cycles of clock before the search
+HOLD_CLOCKS = 10  # cycles of clock from the start of the hold run, enough to load the code
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LOG_ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|mismatched|no such vector|"
@@ -53,7 +58,7 @@ NETLIST = """\
 xdut vin 0 vout vddd ref vtrim en mode c0 c1 c2 c3 c4 strobe cmp ramrail_ldo
 
 * TRIM CONTROLS AT VDDD
-vclk clk_s 0 pulse(0 {{vddd_run}} 0.5u 2n 2n 498n 1u)
+vclk clk_s 0 pulse(0 {{vddd_run}} {{t_clk}} 2n 2n 498n 1u {{n_clk}})
 rclk clk_s clk 1k
 vrst rst_s 0 pwl(0 0 {{t_rst}} 0 {{t_rst+2n}} {{vddd_run}})
 rrst rst_s rst_n 1k
@@ -82,9 +87,9 @@ vsink sink_s 0 pwl(0 0 {{t_en}} 0 {{t_en+1u}} {{iload}})
 xsink vout 0 sink_s sram_sink
 """
 
-PARAMETERS = (".param t_vin=1u vin_run={vin} vddd_run={vddd} vddd={vddd} t_rst={t_rst}u t_en={t_en}u "
+PARAMETERS = (".param powered=0 t_vin=1u vin_run={vin} vddd_run={vddd} vddd={vddd} t_rst={t_rst}u t_en={t_en}u "
               "t_load={t_load} t_trim={t_trim} t_mode={t_mode} mode_after={mode_after} fast=1 code_in={code_in} "
-              "csram=100p iload={iload}")
+              "csram=100p iload={iload} t_clk={t_clk}u n_clk={n_clk}")
 
 SEARCH_CONTROL = """\
 .control
@@ -248,7 +253,7 @@ def code_levels(figures):
 # SESSIONS
 def search(folder, netlist):
     parameters = dict(vin=SEARCH_VIN_V, vddd=SEARCH_VDDD_V, t_rst=T_RESET, t_en=T_ENABLE, t_load=1, t_trim=f"{T_TRIM}u",
-                      t_mode=1, mode_after=1, code_in=0, iload=LOAD_A)
+                      t_mode=1, mode_after=1, code_in=0, iload=LOAD_A, t_clk=T_TRIM - CLOCK_LEAD + 0.5, n_clk=0)
     control = SEARCH_CONTROL.format(step=STEP, stop=SEARCH_STOP, before_from=T_TRIM - WINDOW, before_to=T_TRIM,
                                     read=SEARCH_STOP - 0.5)
     text = simulate(folder, "search", deck("ramrail trim search", netlist, parameters, SEARCH_TEMP_C, control))
@@ -263,7 +268,7 @@ def search(folder, netlist):
 def hold(folder, netlist, code, corner):
     vin, vddd, temp = corner["SIGNOFF_VDD"], corner["SIGNOFF_VDDD"], corner["SIGNOFF_TEMP"]
     parameters = dict(vin=vin, vddd=vddd, t_rst=T_RESET, t_en=T_ENABLE, t_load=f"{T_LOAD}u", t_trim=1,
-                      t_mode=f"{T_MODE}u", mode_after=0, code_in=code, iload=LOAD_A)
+                      t_mode=f"{T_MODE}u", mode_after=0, code_in=code, iload=LOAD_A, t_clk=0.5, n_clk=HOLD_CLOCKS)
     control = HOLD_CONTROL.format(step=STEP, stop=HOLD_STOP, fast_from=T_MODE - WINDOW, fast_to=T_MODE,
                                   lp_from=HOLD_STOP - WINDOW, lp_to=HOLD_STOP, read=HOLD_STOP - 0.5)
     text = simulate(folder, "hold", deck("ramrail trim hold", netlist, parameters, temp, control))

@@ -81,7 +81,7 @@ XMNF NF NF VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ;
 XMFS SF NF VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; common-gate bias, 2 uA
 XMFCG YL NREF SF VSS sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; same density as the mesh NMOS, source near 0.2 V
 XMFD YR NF VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; takes the same 2 uA from the right branch
-XCF FAST SF cap_cmim w=36u l=36u  ; 1.9 pF, below 4 kohm at 20 MHz
+XCF FAST SF cap_cmim w=9u l=9u  ; 0.12 pF, keeps the fast loop about 6 dB under unity at 10 mA
 CWFS FAST VSS 20f  ; estimated wire load from VOUT
 
 .ends ramrail_buffer

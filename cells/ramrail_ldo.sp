@@ -15,6 +15,14 @@ XBIAS VIN VSS VDDD EN_H MODE_H IB_OTA IB_BUF IREF_AB IB_FAST ENQ_H ramrail_bias
 
 * SLOW LOOP
 XOTA VIN VSS VREF FB VA MIR IB_OTA ramrail_ota
+* Indirect compensation. VOUT drives the OTA's mirror diode, whose current the
+* divided mirror turns over into VA, so the feedback is negative (a capacitor from
+* VOUT to VA would be positive, since the translator inverts). With the grounded
+* capacitor at VA this is a proportional-integral controller. The proportional
+* gain is Cc / (50 C_VA), about 0.005, low enough that the loop crosses below the
+* buffer's poles at 10 mA, and the integrator sets the crossover at no load.
+XCC VOUT MIR cap_cmim w=35.6u l=35.6u   ; 1.9 pF
+XCVA VA VSS cap_cmim w=70.7u l=70.7u   ; 7.5 pF
 XDIV VOUT VSS FB C0_H C1_H C2_H C3_H C4_H C0_L C1_L C2_L C3_L C4_L ramrail_divider
 
 * BUFFER AND PASS

@@ -1,12 +1,14 @@
 * SUPPLIES
-* The dc values are the running state for an operating point, the pwl edges the
-* power-up sequence of a transient.
-vvin vin_s 0 dc {vin_run} pwl(0 0 {t_vin} {vin_run})
+* ngspice solves the operating point of a transient with the dc values, so these
+* follow the pwl value at time zero. powered=1 starts everything at the running
+* state, for a bench that needs an operating point. powered=0 starts from a
+* regulator that is off, for a power-up transient.
+vvin vin_s 0 dc {powered*vin_run} pwl(0 {powered*vin_run} {t_vin} {vin_run})
 rvin vin_s vin 0.2
 cvin vin 0 1n   ; supply decoupling beside the macro
-vvinc vinc_s 0 dc {vin_run} pwl(0 0 {t_vin} {vin_run})
+vvinc vinc_s 0 dc {powered*vin_run} pwl(0 {powered*vin_run} {t_vin} {vin_run})
 rvinc vinc_s vinc 10
-vvddd vddd_s 0 dc {vddd_run} pwl(0 0 {t_vin} {vddd_run})
+vvddd vddd_s 0 dc {powered*vddd_run} pwl(0 {powered*vddd_run} {t_vin} {vddd_run})
 rvddd vddd_s vddd 10
 
 * REFERENCE AND TESTER TARGET
@@ -17,15 +19,17 @@ rtarget target_s vtrim 1k
 ctarget vtrim 0 1p
 
 * CONTROLS AT VDDD
-ven en_s 0 dc {vddd_run} pwl(0 0 {t_en} 0 {t_en+2n} {vddd_run})
+* The code is one voltage, so that a bench can sweep it with dc.
+ven en_s 0 dc {powered*vddd_run} pwl(0 {powered*vddd_run} {t_en} {powered*vddd_run} {t_en+2n} {vddd_run})
 ren en_s en 1k
 vmode mode_s 0 dc {fast*vddd_run} pwl(0 {fast*vddd_run} {t_mode} {fast*vddd_run} {t_mode+2n} {mode_after*vddd_run})
 rmode mode_s mode 1k
-vc0 c0_s 0 {vddd_run*(floor(code/1)-2*floor(code/2))}
-vc1 c1_s 0 {vddd_run*(floor(code/2)-2*floor(code/4))}
-vc2 c2_s 0 {vddd_run*(floor(code/4)-2*floor(code/8))}
-vc3 c3_s 0 {vddd_run*(floor(code/8)-2*floor(code/16))}
-vc4 c4_s 0 {vddd_run*(floor(code/16)-2*floor(code/32))}
+vcode code_v 0 {code}
+bc0 c0_s 0 v={vddd_run}*(floor((v(code_v)+0.5)/1)-2*floor((v(code_v)+0.5)/2))
+bc1 c1_s 0 v={vddd_run}*(floor((v(code_v)+0.5)/2)-2*floor((v(code_v)+0.5)/4))
+bc2 c2_s 0 v={vddd_run}*(floor((v(code_v)+0.5)/4)-2*floor((v(code_v)+0.5)/8))
+bc3 c3_s 0 v={vddd_run}*(floor((v(code_v)+0.5)/8)-2*floor((v(code_v)+0.5)/16))
+bc4 c4_s 0 v={vddd_run}*(floor((v(code_v)+0.5)/16)-2*floor((v(code_v)+0.5)/32))
 rc0 c0_s c0 1k
 rc1 c1_s c1 1k
 rc2 c2_s c2 1k

@@ -1,0 +1,40 @@
+PYTHON ?= python3
+CONFIG := signoff/ramrail.toml
+VENV := build/venv
+
+.PHONY: all rtl trim test signoff tables divider clean
+
+all: trim
+
+rtl: build/rtl/ramrail_trim.vvp
+
+build/rtl/ramrail_trim.vvp: rtl/ramrail_trim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# MAIN JOB
+trim: rtl
+	signoff sim $(CONFIG) trim --corner tt --samples 0
+
+# TESTS
+$(VENV)/bin/pytest:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet pytest
+
+test: $(VENV)/bin/pytest
+	$(VENV)/bin/pytest -q tests
+
+# SIGN-OFF
+signoff: rtl
+	signoff run $(CONFIG)
+
+# GENERATED SOURCES
+tables:
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/delay.py
+
+divider:
+	$(PYTHON) cells/ramrail_divider.py
+
+clean:
+	rm -rf build
