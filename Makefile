@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ramrail.toml
 VENV := build/venv
 
-.PHONY: all rtl trim test signoff tables divider clean
+.PHONY: all rtl trim test signoff tables divider plots clean
 
 all: trim
 
@@ -19,7 +19,7 @@ trim: rtl
 # TESTS
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --no-cache-dir --quiet pytest
+	$(VENV)/bin/pip install --no-cache-dir --quiet pytest matplotlib
 
 test: $(VENV)/bin/pytest
 	$(VENV)/bin/pytest -q tests
@@ -35,6 +35,11 @@ tables:
 
 divider:
 	$(PYTHON) cells/ramrail_divider.py
+
+TRIMRANGE := build/signoff/ramrail.sim.trimrange/spec/trimrange
+plots: $(VENV)/bin/pytest
+	signoff sim $(CONFIG) trimrange
+	$(VENV)/bin/python doc/plots/plot_trimrange.py tt=$(TRIMRANGE)/tt/run.log slow=$(TRIMRANGE)/slow/run.log fast=$(TRIMRANGE)/fast/run.log
 
 clean:
 	rm -rf build

@@ -3,7 +3,9 @@ ramrail regulator loop gain by Tian's method at the pass gate
 .param iload={full ? (fast ? 10m : 1m) : 0}
 .include benches/inc/harness.inc
 .include cells/ramrail_ldo.sp
-.option method=gear reltol=1e-4 rshunt=1e12
+* Trapezoidal integration, since with gear the transient operating point at
+* 10 mA stopped with "timestep too small" at VIN.
+.option method=trap reltol=1e-4 rshunt=1e12
 
 * The probe sits between the buffer output and the pass gate, where the slow
 * loop, the fast loop and the buffer's own follower loop all pass.

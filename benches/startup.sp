@@ -3,7 +3,9 @@ ramrail start-up from enable
 .param csram=100p iload_run=0
 .include benches/inc/harness.inc
 .include cells/ramrail_ldo.sp
-.option method=gear reltol=1e-4
+* Trapezoidal integration, since with gear the transient stopped with
+* "timestep too small" at VIN just after enable.
+.option method=trap reltol=1e-4
 
 xdut vin 0 vout vddd ref vtrim en mode c0 c1 c2 c3 c4 strobe cmp ramrail_ldo
 vctl ctl 0 pwl(0 0 {t_en} 0 {t_en+1u} {iload_run})

@@ -26,7 +26,8 @@ HARNESS_DROPPED = ("vcode", "bc0", "bc1", "bc2", "bc3", "bc4", "rc0", "rc1", "rc
 
 # Times in us. The clock rises at 0.5 us and every 1 us after it, while the logic needs it. Its edges
 # cost time steps, so the search run starts it a few cycles before the search and the hold run stops
-# it once the code is loaded. The reset is asynchronous and sets the reset code without a clock.
+# it once the code is loaded. The reset is asynchronous: RST_N falls at 1 us, once VDDD is up, so
+# that the reset code is set without a clock, and rises at T_RESET.
 T_RESET = 1.5
 T_LOAD = 2.0
 T_ENABLE = 5.0
@@ -60,7 +61,7 @@ xdut vin 0 vout vddd ref vtrim en mode c0 c1 c2 c3 c4 strobe cmp ramrail_ldo
 * TRIM CONTROLS AT VDDD
 vclk clk_s 0 pulse(0 {{vddd_run}} {{t_clk}} 2n 2n 498n 1u {{n_clk}})
 rclk clk_s clk 1k
-vrst rst_s 0 pwl(0 0 {{t_rst}} 0 {{t_rst+2n}} {{vddd_run}})
+vrst rst_s 0 pwl(0 0 0.5u 0 0.502u {{vddd_run}} 1u {{vddd_run}} 1.002u 0 {{t_rst}} 0 {{t_rst+2n}} {{vddd_run}})
 rrst rst_s rst_n 1k
 vstart start_s 0 pwl(0 0 {{t_trim}} 0 {{t_trim+2n}} {{vddd_run}})
 rstart start_s trim 1k

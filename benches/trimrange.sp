@@ -1,6 +1,6 @@
 ramrail trim range, VOUT at every code, 1 mA in fast mode
 .param powered=0 t_vin=1u vin_run={vdd} vddd_run={vddd} t_en=2u t_mode=1 fast=1 mode_after=1 code=0 csram=0
-.param t_first=160u t_code=12u
+.param t_first=300u t_code=12u
 .include benches/inc/harness.inc
 .include cells/ramrail_ldo.sp
 .option method=gear reltol=1e-4
@@ -24,12 +24,12 @@ xload vout 0 ctl sram_sink
 
 .control
 save v(vout)
-tran 20n 550u
+tran 20n 690u
 let vout_code = vector(32)
 let k = 0
 while k < 32
-  let t_from = 160u + k*12u + 10u
-  let t_to = 160u + k*12u + 12u
+  let t_from = 300u + k*12u + 10u
+  let t_to = 300u + k*12u + 12u
   meas tran vk avg v(vout) from=$&t_from to=$&t_to
   let vout_code[k] = vk
   let vk_mv = vk*1000

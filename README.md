@@ -15,15 +15,33 @@ Ramrail is a capacitor-less low-dropout regulator in IHP SG13G2 for the 1.200 V 
 
 ## Results
 
-Every figure comes from the schematic (the kit's models, junction areas and estimated wire loads). Nothing is drawn yet. Each names the run that made it.
+Every figure comes from the schematic (the kit's models, junction areas and estimated wire loads), from `signoff sim signoff/ramrail.toml BENCH` runs of the bench named, over every corner of the specification unless the row names fewer. Nothing is drawn yet.
 
-| row | limit | figure | run |
+| row | limit | figure | bench |
 |---|---|---|---|
-| function_tt, trimmed error at 1 mA, fast mode | ≤ 12 mV | 0.97 mV (code 13) | `signoff sim signoff/ramrail.toml trim --corner tt --samples 0` |
-| same code held in low-power mode | ≤ 12 mV | 1.08 mV | same run |
-| error with the reset code | none | 7.0 mV | same run |
+| function_tt, trimmed error at 1 mA, fast mode, tt | ≤ 12 mV | 0.98 mV (code 13) | trim, `--corner tt --samples 0` |
+| the same code held in low-power mode, tt | ≤ 12 mV | 1.11 mV | trim, same run |
+| error with the reset code, tt | none | 7.0 mV | trim, same run |
+| trim_after, every corner and mismatch sample | ≤ 12 mV | up to about 18 mV (not met) | trim |
+| trim_span | ≥ 76 mV | 76.7 to 78.0 mV | trimrange |
+| trim_step_max, trim_step_min | 2.25 to 2.75 mV | 1.89 (first step, not met) to 2.68 mV | trimrange |
+| comparator_offset, sigma of 30 samples, tt | ≤ 1.5 mV | 1.10 mV | comparator |
+| load_regulation, 0 to 10 mA, fast mode | ≤ 8 mV | 3.4 mV (slow), 3.9 mV (tt) | loadreg |
+| iq_fast, iq_lp, tt | ≤ 160 uA, ≤ 40 uA | 81 uA, 30 uA | iq |
+| phase_margin | ≥ 45 deg | 44.9 deg worst (tt, low-power, no load, 100 pF, not met) | stability |
+| buffer_phase_margin | ≥ 45 deg | 58.8 to 70.3 deg | buffer_loop |
+| classab_phase_margin | ≥ 45 deg | 85.4 to 92.9 deg | classab_loop |
+| classab_bias, classab_minimum | 0.6 to 1.6, ≥ 0.25 | 1.03 to 1.06, 0.47 to 0.53 | classab |
+| mode_ratio, bias_startup | 3.6 to 4.4, ≤ 5 us | 3.94, 1.74 us | bias |
+| droop, 0.1 to 10 mA in 100 ns | ≤ 150 mV | 1206 to 1208 mV (not met) | droop |
+| startup, EN to 2 % | ≤ 20 us | 20 to 130 us (not met) | startup |
+| noise, 100 Hz to 100 kHz at 10 mA (stretch) | ≤ 60 uVrms | 916 uVrms at tt | noise |
 
-The rows that are not met are listed, with their figures and reasons, in signoff/pending, which CI prints. The trim bench takes about 6.4 core-minutes a run on this machine (one run at tt, measured with /usr/bin/time: 384 s of user time), against a target of 4.
+signoff/pending lists every row that is not met, with its reason, and every part not built yet; CI prints it. The model, the logic bench, the flow and the layouts are not built. The trim bench takes 5.3 core-minutes a run (one run at tt, 321 s of user time by /usr/bin/time), against a target of 4.
+
+![VOUT and step size against the trim code](doc/plots/trimrange.png)
+
+The plot comes from the trim range runs at the three corners, drawn by doc/plots/plot_trimrange.py (`make plots`).
 
 ## Set-up
 
@@ -33,7 +51,7 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make trim     # the main job: the whole regulator trimmed by its RTL at the typical corner
-make test     # the unit tests of the project's own measurement code
+make test     # the unit tests of the project's own measurement and plot code
 ```
 
 `bash .ci/run` runs the tests, then `signoff run` on every configuration in signoff/, and prints the pending list.

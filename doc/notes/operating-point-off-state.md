@@ -11,3 +11,10 @@ The harness has a parameter powered, which starts every ramp at its running valu
 
 ## Status
 Fixed for the decks that use an operating point.
+
+## Later failure
+At 10 mA the transient operating point stopped with "timestep too small, trouble with node vin" at tt and at the fast corner. The harness fed VIN through 0.2 ohm into 1 nF, a 0.2 ns time constant that the start-up surge of the pass device drives hard. With 1 ohm, which is closer to the wiring and bond of a real supply, the same deck converged and gave 94 deg at 10 mA (tt, fast mode, no SRAM load).
+
+The same message came back at 10 mA with 100 pF of SRAM, and in the start-up transient at enable. With 10 nF of decoupling beside the macro (10 ns with the 1 ohm), the deck at 10 mA and 100 pF converged (94 deg at tt, fast mode), as did the same deck with trapezoidal integration or 3 ohm in place of 1 ohm.
+
+At 10 mA with no SRAM load the noise deck still stopped the same way at tt. With trapezoidal integration in place of gear it converged. The decks that need an operating point (stability, load regulation, noise) now use trapezoidal integration.
