@@ -2,8 +2,9 @@ ramrail output noise, fast mode at 10 mA
 .param powered=1 t_vin=1u vin_run={vdd} vddd_run={vddd} t_en=2u t_mode=1 mode_after=1 fast=1 code=16 csram=0
 .include benches/inc/harness.inc
 .include cells/ramrail_ldo.sp
-* Trapezoidal integration, since with gear the transient operating point at
-* 10 mA stopped with "timestep too small" at VIN.
+* Trapezoidal integration, a 50 ns step and a 5 us supply ramp for the
+* transient operating point: with gear it stopped with "timestep too small" at
+* VIN at 10 mA, and with a 20 ns step and a 10 us ramp at tt.
 .option method=trap reltol=1e-4 rshunt=1e12
 
 xdut vin 0 vout vddd ref vtrim en mode c0 c1 c2 c3 c4 strobe cmp ramrail_ldo
@@ -20,7 +21,7 @@ xload vout 0 ctl sram_sink
 
 .control
 * The operating point comes from a transient from power-up, as in the stability bench.
-optran 0 0 0 50n 200u 10u
+optran 0 0 0 50n 200u 5u
 alter vref acmag = 1
 noise v(vout) vref dec 20 100 100k
 setplot noise2

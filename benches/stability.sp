@@ -3,8 +3,9 @@ ramrail regulator loop gain by Tian's method at the pass gate
 .param iload={full ? (fast ? 10m : 1m) : 0}
 .include benches/inc/harness.inc
 .include cells/ramrail_ldo.sp
-* Trapezoidal integration, since with gear the transient operating point at
-* 10 mA stopped with "timestep too small" at VIN.
+* Trapezoidal integration and a 20 ns step for the transient operating point:
+* with gear it stopped with "timestep too small" at VIN at 10 mA, and with a
+* 50 ns step at the fast corner in low-power mode at 1 mA.
 .option method=trap reltol=1e-4 rshunt=1e12
 
 * The probe sits between the buffer output and the pass gate, where the slow
@@ -30,9 +31,9 @@ xload vout 0 ctl sram_sink
 * source stepping do not converge with the loop closed. At no load the start-up
 * is slow, so that transient runs longer.
 if @vctl[dc] < 0.5m
-  optran 0 0 0 50n 600u 10u
+  optran 0 0 0 20n 600u 10u
 else
-  optran 0 0 0 50n 200u 10u
+  optran 0 0 0 20n 200u 10u
 end
 
 * VOLTAGE INJECTION

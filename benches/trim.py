@@ -92,6 +92,16 @@ PARAMETERS = (".param powered=0 t_vin=1u vin_run={vin} vddd_run={vddd} vddd={vdd
               "t_load={t_load} t_trim={t_trim} t_mode={t_mode} mode_after={mode_after} fast=1 code_in={code_in} "
               "csram=100p iload={iload} t_clk={t_clk}u n_clk={n_clk}")
 
+# The code bits as the RTL drives them at the end of a run.
+READ_CODE = """\
+meas tran c4_end find v(c4) at={read}u
+meas tran c3_end find v(c3) at={read}u
+meas tran c2_end find v(c2) at={read}u
+meas tran c1_end find v(c1) at={read}u
+meas tran c0_end find v(c0) at={read}u
+.endc
+"""
+
 SEARCH_CONTROL = """\
 .control
 save v(vout) v(vin) v(vddd) v(done) v(c4) v(c3) v(c2) v(c1) v(c0)
@@ -101,13 +111,7 @@ meas tran vin_level avg v(vin) from={before_from}u to={before_to}u
 meas tran vddd_level avg v(vddd) from={before_from}u to={before_to}u
 meas tran done_reset find v(done) at={before_to}u
 meas tran done_end find v(done) at={read}u
-meas tran c4_end find v(c4) at={read}u
-meas tran c3_end find v(c3) at={read}u
-meas tran c2_end find v(c2) at={read}u
-meas tran c1_end find v(c1) at={read}u
-meas tran c0_end find v(c0) at={read}u
-.endc
-"""
+""" + READ_CODE
 
 HOLD_CONTROL = """\
 .control
@@ -117,13 +121,7 @@ meas tran vout_fast avg v(vout) from={fast_from}u to={fast_to}u
 meas tran vout_low_power avg v(vout) from={lp_from}u to={lp_to}u
 meas tran vin_level avg v(vin) from={fast_from}u to={fast_to}u
 meas tran vddd_level avg v(vddd) from={fast_from}u to={fast_to}u
-meas tran c4_end find v(c4) at={read}u
-meas tran c3_end find v(c3) at={read}u
-meas tran c2_end find v(c2) at={read}u
-meas tran c1_end find v(c1) at={read}u
-meas tran c0_end find v(c0) at={read}u
-.endc
-"""
+""" + READ_CODE
 
 
 class TrimError(Exception):

@@ -1,12 +1,17 @@
 ramrail trim range, VOUT at every code, 1 mA in fast mode
 .param powered=0 t_vin=1u vin_run={vdd} vddd_run={vddd} t_en=2u t_mode=1 fast=1 mode_after=1 code=0 csram=0
-.param t_first=300u t_code=12u
+.param t_first=200u t_code=40u
 .include benches/inc/harness.inc
 .include cells/ramrail_ldo.sp
 .option method=gear reltol=1e-4
 
 * The code pins take a count from the bench in place of the harness's fixed
-* code. Code N is applied from t_first + N t_code, with 10 ns edges.
+* code. Code N is applied from t_first + N t_code, with 10 ns edges, and VOUT
+* is read over the last 4 us of each code. Each code is held for 40 us, several
+* time constants of the slow loop at 1 mA: with 12 us the loop's settling lag
+* came off the first step alone (1.89 mV at slow against about 2.3 mV for the
+* next steps). A DC sweep of the code was tried: at the second code its
+* operating point fell back to the transient one, at minutes a point.
 xdut vin 0 vout vddd ref vtrim en mode tc0 tc1 tc2 tc3 tc4 strobe cmp ramrail_ldo
 vtc0 tc0_s 0 pulse(0 {vddd_run} {t_first+1*t_code} 10n 10n {1*t_code-10n} {2*t_code})
 vtc1 tc1_s 0 pulse(0 {vddd_run} {t_first+2*t_code} 10n 10n {2*t_code-10n} {4*t_code})
@@ -24,12 +29,12 @@ xload vout 0 ctl sram_sink
 
 .control
 save v(vout)
-tran 20n 690u
+tran 20n 1480u
 let vout_code = vector(32)
 let k = 0
 while k < 32
-  let t_from = 300u + k*12u + 10u
-  let t_to = 300u + k*12u + 12u
+  let t_from = 200u + k*40u + 36u
+  let t_to = 200u + k*40u + 40u
   meas tran vk avg v(vout) from=$&t_from to=$&t_to
   let vout_code[k] = vk
   let vk_mv = vk*1000

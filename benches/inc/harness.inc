@@ -4,8 +4,8 @@
 * state, for a bench that needs an operating point. powered=0 starts from a
 * regulator that is off, for a power-up transient.
 vvin vin_s 0 dc {powered*vin_run} pwl(0 {powered*vin_run} {t_vin} {vin_run})
-rvin vin_s vin 1   ; supply wiring and bond, with the decoupling below
-cvin vin 0 10n   ; supply decoupling beside the macro, 10 ns with the wiring
+rvin vin_s vin 0.1   ; supply wiring and bond, with the decoupling below
+cvin vin 0 10n   ; supply decoupling beside the macro, 1 ns with the wiring
 vvinc vinc_s 0 dc {powered*vin_run} pwl(0 {powered*vin_run} {t_vin} {vin_run})
 rvinc vinc_s vinc 10
 vvddd vddd_s 0 dc {powered*vddd_run} pwl(0 {powered*vddd_run} {t_vin} {vddd_run})

@@ -19,29 +19,29 @@ Every figure comes from the schematic (the kit's models, junction areas and esti
 
 | row | limit | figure | bench |
 |---|---|---|---|
-| function_tt, trimmed error at 1 mA, fast mode, tt | ≤ 12 mV | 0.98 mV (code 13) | trim, `--corner tt --samples 0` |
-| the same code held in low-power mode, tt | ≤ 12 mV | 1.11 mV | trim, same run |
+| function_tt, trimmed error at 1 mA, fast mode, tt | ≤ 12 mV | 0.97 mV (code 13) | trim, `--corner tt --samples 0` |
+| the same code held in low-power mode, tt | ≤ 12 mV | 1.08 mV | trim, same run |
 | error with the reset code, tt | none | 7.0 mV | trim, same run |
 | trim_after, every corner and mismatch sample | ≤ 12 mV | up to about 18 mV (not met) | trim |
-| trim_span | ≥ 76 mV | 76.7 to 78.0 mV | trimrange |
-| trim_step_max, trim_step_min | 2.25 to 2.75 mV | 1.89 (first step, not met) to 2.68 mV | trimrange |
+| trim_span | ≥ 76 mV | 77.1 to 77.9 mV | trimrange |
+| trim_step_max, trim_step_min | 2.25 to 2.75 mV | 2.215 (slow, first step, not met) to 2.68 mV | trimrange |
 | comparator_offset, sigma of 30 samples, tt | ≤ 1.5 mV | 1.10 mV | comparator |
-| load_regulation, 0 to 10 mA, fast mode | ≤ 8 mV | 3.4 mV (slow), 3.9 mV (tt) | loadreg |
+| load_regulation, 0 to 10 mA, fast mode | ≤ 8 mV | 3.6 (slow), 3.9 (tt), 4.7 mV (fast) | loadreg |
 | iq_fast, iq_lp, tt | ≤ 160 uA, ≤ 40 uA | 81 uA, 30 uA | iq |
-| phase_margin | ≥ 45 deg | 44.9 deg worst (tt, low-power, no load, 100 pF, not met) | stability |
+| phase_margin | ≥ 45 deg | 39.9 deg worst (fast, low-power, no load, 100 pF, not met) | stability |
 | buffer_phase_margin | ≥ 45 deg | 58.8 to 70.3 deg | buffer_loop |
 | classab_phase_margin | ≥ 45 deg | 85.4 to 92.9 deg | classab_loop |
 | classab_bias, classab_minimum | 0.6 to 1.6, ≥ 0.25 | 1.03 to 1.06, 0.47 to 0.53 | classab |
 | mode_ratio, bias_startup | 3.6 to 4.4, ≤ 5 us | 3.94, 1.74 us | bias |
 | droop, 0.1 to 10 mA in 100 ns | ≤ 150 mV | 1206 to 1208 mV (not met) | droop |
-| startup, EN to 2 % | ≤ 20 us | 20 to 130 us (not met) | startup |
-| noise, 100 Hz to 100 kHz at 10 mA (stretch) | ≤ 60 uVrms | 916 uVrms at tt | noise |
+| startup, EN to 2 % | ≤ 20 us | 24.5 to 130.4 us (not met) | startup |
+| noise, 100 Hz to 100 kHz at 10 mA (stretch) | ≤ 60 uVrms | 939 (tt) to 1135 uVrms (fast) | noise |
 
-signoff/pending lists every row that is not met, with its reason, and every part not built yet; CI prints it. The model, the logic bench, the flow and the layouts are not built. The trim bench takes 5.3 core-minutes a run (one run at tt, 321 s of user time by /usr/bin/time), against a target of 4.
+signoff/pending lists every row that is not met, with its reason, and every part not built yet; CI prints it. The model, the logic bench, the flow and the layouts are not built. The trim bench takes 4.5 core-minutes a run (one run at tt, 269 s of user time as `time` reported it around `signoff sim`), against a target of 4. The stability bench is the largest part of CI: its 24 cases took 141 core-minutes in one `signoff sim` run of all corners.
 
 ![VOUT and step size against the trim code](doc/plots/trimrange.png)
 
-The plot comes from the trim range runs at the three corners, drawn by doc/plots/plot_trimrange.py (`make plots`).
+The plot comes from the schematic: one `signoff sim signoff/ramrail.toml trimrange --corner C` run at each of the three corners (each code held 40 us and read over its last 4 us), drawn by doc/plots/plot_trimrange.py (`make plots` runs both).
 
 ## Set-up
 
