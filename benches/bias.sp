@@ -66,7 +66,10 @@ meas tran supply_lp avg i(VIN) from=$&lp_from to=$&tstop
 let error = abs(i(VPR) / iref_fast - 1)
 let outside = (error gt 0.05) * (time lt tmode)
 let last_outside = vecmax(outside * time)
-let start_us = (last_outside - tfinal) * 1e6
+* On a slow ramp I_REF is within 5% before VIN is final, so the time from VIN
+* final is zero; the signed time is printed beside it, negative in that case.
+let start_signed_us = (last_outside - tfinal) * 1e6
+let start_us = start_signed_us
 if start_us lt 0
   let start_us = 0
 end
@@ -84,6 +87,7 @@ let ib_fast_lp_ua = fastin_lp * 1e6
 let iq_bias_fast_ua = (-supply_fast - iref_fast - ota_fast - buf_fast - fastin_fast) * 1e6
 let iq_bias_lp_ua = (-supply_lp - iref_lp - ota_lp - buf_lp - fastin_lp) * 1e6
 echo "start_us = $&start_us"
+echo "start_signed_us = $&start_signed_us"
 echo "iref_ratio = $&iref_ratio"
 echo "iref_fast_ua = $&iref_fast_ua"
 echo "iref_lp_ua = $&iref_lp_ua"
