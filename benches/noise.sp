@@ -2,9 +2,8 @@ ramrail output noise, fast mode at 10 mA
 .param powered=1 t_vin=1u vin_run={vdd} vddd_run={vddd} t_en=2u t_mode=1 mode_after=1 fast=1 code=16 csram=0
 .include benches/inc/harness.inc
 .include cells/ramrail_ldo.sp
-* Trapezoidal integration, a 50 ns step and a 5 us supply ramp for the
-* transient operating point: with gear it stopped with "timestep too small" at
-* VIN at 10 mA, and with a 20 ns step and a 10 us ramp at tt.
+* Integration and optran step: the settings that converged at every corner
+* (failure note "Operating point lands in the off state or in another state").
 .option method=trap reltol=1e-4 rshunt=1e12
 
 xdut vin 0 vout vddd ref vtrim en mode c0 c1 c2 c3 c4 strobe cmp ramrail_ldo

@@ -3,9 +3,8 @@ ramrail regulator loop gain by Tian's method at the pass gate
 .param iload={full ? (fast ? 10m : 1m) : 0}
 .include benches/inc/harness.inc
 .include cells/ramrail_ldo.sp
-* Trapezoidal integration and a 20 ns step for the transient operating point:
-* with gear it stopped with "timestep too small" at VIN at 10 mA, and with a
-* 50 ns step at the fast corner in low-power mode at 1 mA.
+* Integration and optran step: the settings that converged at every corner
+* (failure note "Operating point lands in the off state or in another state").
 .option method=trap reltol=1e-4 rshunt=1e12
 
 * The probe sits between the buffer output and the pass gate, where the slow

@@ -6,12 +6,9 @@ ramrail trim range, VOUT at every code, 1 mA in fast mode
 .option method=gear reltol=1e-4
 
 * The code pins take a count from the bench in place of the harness's fixed
-* code. Code N is applied from t_first + N t_code, with 10 ns edges, and VOUT
-* is read over the last 4 us of each code. Each code is held for 40 us, several
-* time constants of the slow loop at 1 mA: with 12 us the loop's settling lag
-* came off the first step alone (1.89 mV at slow against about 2.3 mV for the
-* next steps). A DC sweep of the code was tried: at the second code its
-* operating point fell back to the transient one, at minutes a point.
+* code. Code N is applied from t_first + N t_code, with 10 ns edges; VOUT is
+* read over the last 4 us of each 40 us code, for the slow loop's settling
+* (failure note "Trim range bench reads a short first step").
 xdut vin 0 vout vddd ref vtrim en mode tc0 tc1 tc2 tc3 tc4 strobe cmp ramrail_ldo
 vtc0 tc0_s 0 pulse(0 {vddd_run} {t_first+1*t_code} 10n 10n {1*t_code-10n} {2*t_code})
 vtc1 tc1_s 0 pulse(0 {vddd_run} {t_first+2*t_code} 10n 10n {2*t_code-10n} {4*t_code})

@@ -22,7 +22,7 @@ Every figure comes from the schematic (the kit's models, junction areas and esti
 | function_tt, trimmed error at 1 mA, fast mode, tt | ≤ 12 mV | 0.97 mV (code 13) | trim, `--corner tt --samples 0` |
 | the same code held in low-power mode, tt | ≤ 12 mV | 1.08 mV | trim, same run |
 | error with the reset code, tt | none | 7.0 mV | trim, same run |
-| trim_after, every corner and mismatch sample | ≤ 12 mV | 0.13 to 33.5 mV; 2 of 18 runs miss, both mismatch sample 6, whose offset lies beyond the trim range (not met) | trim, in the CI run |
+| trim_after, every corner and mismatch sample | ≤ 12 mV | 0.13 to 33.5 mV; 2 of 18 runs miss, both mismatch sample 6, whose offset lies beyond the trim range (not met) | trim, in the `bash .ci/run` runs at eb1b489 and 8f98c02 |
 | trim_span | ≥ 76 mV | 77.1 to 77.9 mV | trimrange |
 | trim_step_max, trim_step_min | 2.25 to 2.75 mV | 2.215 (slow, first step, not met) to 2.68 mV | trimrange |
 | comparator_offset, sigma of 30 samples, tt | ≤ 1.5 mV | 1.10 mV | comparator |
@@ -37,7 +37,7 @@ Every figure comes from the schematic (the kit's models, junction areas and esti
 | startup, EN to 2 % | ≤ 20 us | 24.5 to 130.4 us (not met) | startup |
 | noise, 100 Hz to 100 kHz at 10 mA (stretch) | ≤ 60 uVrms | 939 (tt) to 1135 uVrms (fast) | noise |
 
-signoff/pending lists every row that is not met, with its reason, and every part not built yet; CI prints it. The model, the logic bench, the flow and the layouts are not built. The trim bench takes 4.5 core-minutes a run (one run at tt, 269 s of user time as `time` reported it around `signoff sim`), against a target of 4. The stability bench is the largest part of CI: its 24 cases took 141 core-minutes in one `signoff sim` run of all corners. The whole CI run on a clean clone (`bash .ci/run`, commit eb1b489) took 47 minutes of wall time and 356 core-minutes on this machine's 8 cores, against an aim of about 30 minutes.
+signoff/pending lists every row that is not met, with its reason, and every part not built yet; CI prints it. The model, the logic bench, the flow and the layouts are not built. The trim bench takes 4.5 core-minutes a run (one run at tt, 269 s of user time as `time` reported it around `signoff sim`), against a target of 4. The stability bench is the largest part of CI: its 24 cases took 141 core-minutes in one `signoff sim` run of all corners. The whole CI run on a clean clone (`bash .ci/run`, commit eb1b489) took 47 minutes of wall time and 356 core-minutes on this machine's 8 cores, against an aim of about 30 minutes; the run at 8f98c02 took 50 minutes and 379 core-minutes. Every figure in the table was printed again, unchanged, by that run.
 
 ![VOUT and step size against the trim code](doc/plots/trimrange.png)
 
