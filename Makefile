@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ramrail.toml
 VENV := build/venv
 
-.PHONY: all rtl trim test signoff tables divider plots clean
+.PHONY: all rtl trim test signoff tables divider plots crossings clean
 
 all: trim
 
@@ -33,6 +33,9 @@ tables:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/delay.py
 
+loop:
+	$(PYTHON) sizing/loop_design.py
+
 divider:
 	$(PYTHON) cells/ramrail_divider.py
 
@@ -40,6 +43,12 @@ TRIMRANGE := build/signoff/ramrail.sim.trimrange/spec/trimrange
 plots: $(VENV)/bin/pytest
 	signoff sim $(CONFIG) trimrange
 	$(VENV)/bin/python doc/plots/plot_trimrange.py tt=$(TRIMRANGE)/tt/run.log slow=$(TRIMRANGE)/slow/run.log fast=$(TRIMRANGE)/fast/run.log
+
+# CROSSINGS
+# Outside CI: each block's shortest bench once at the crossings of the corners.
+CROSSING_BENCHES := bias ota buffer_loop comparator divider_lag droop stability startup
+crossings:
+	signoff sim -j 2 --out build/crossings signoff/crossings.toml $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build

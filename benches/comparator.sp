@@ -36,25 +36,18 @@ save v(out_d) v(vddd) v(inp) v(inn)
 
 * BISECTION OF INP - INN
 * OUT_D high means INP - INN is above the offset. Fourteen steps resolve 40 mV to 2.5 uV.
-let low = -20m
-let high = 20m
-let step = 0
-repeat 14
-  let trial = (low + high) / 2
-  alter vinn dc = 1.2 - trial
-  tran 2n 2.5u
-  meas tran decided find v(out_d) at=2.4u
-  meas tran logic find v(vddd) at=2.4u
-  if decided > logic / 2
-    let high = trial
-  else
-    let low = trial
-  end
-  let step = step + 1
-  destroy all
-end
+set bisect_source = vinn
+set bisect_center = 1.2
+set bisect_span = 20m
+set bisect_steps = 14
+set bisect_tran = ( 2n 2.5u )
+set bisect_time = 2.4u
+set bisect_output = out_d
+set bisect_supply = vddd
+.include benches/inc/bisect.inc
 
-let offset_mv = 1000 * (low + high) / 2
-print offset_mv
+set figure_name = offset_mv
+let figure_value = bisect_offset_mv
+.include benches/inc/figure.inc
 .endc
 .end

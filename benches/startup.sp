@@ -1,6 +1,7 @@
-ramrail start-up from enable
-.param powered=0 t_vin=1u vin_run={vdd} vddd_run={vddd} t_en=5u t_mode=1 mode_after={fast} code=16
-.param csram=100p iload_run=0
+ramrail start-up from enable, after an EN cycle and after a MODE change
+.param powered=0 t_vin=1u vin_run={vdd} vddd_run={vddd} t_en=2u t_mode=1 mode_after={fast} code=16
+.param csram=100p iload_run=0 gate_low=0
+.csparam mode_other={1 - fast}
 .include benches/inc/harness.inc
 .include cells/ramrail_ldo.sp
 * Trapezoidal integration, since with gear the transient stopped with
@@ -11,52 +12,107 @@ xdut vin 0 vout vddd ref vtrim en mode c0 c1 c2 c3 c4 strobe cmp ramrail_ldo
 vctl ctl 0 pwl(0 0 {t_en} 0 {t_en+1u} {iload_run})
 xload vout 0 ctl sram_sink
 
-* CASES
-* Zero load with 100 pF of SRAM is the slowest to settle after an overshoot,
-* and zero load with no SRAM the quickest to overshoot; 1 mA is the trim load.
+* GATE HOLD
+* gate_low = 1 holds the pass gate at ground until EN rises, for the start from a gate at
+* ground. Otherwise the switch stays open (1 Tohm) for the whole run.
+vhold hold 0 pwl(0 {gate_low} {t_en} {gate_low} {t_en+2n} 0)
+shold xdut.vg 0 hold 0 gate_hold
+.model gate_hold sw vt=0.5 vh=0.2 ron=10 roff=1e12
+
 .control
 save v(vout)
-let worst = 0
-let peak_worst = 0
-foreach case 1 2 3
-  if $case = 1
+set settle_node = vout
+set settle_window = 3u
+set settles = ( )
+set overshoots = ( )
+
+* CASES
+* Zero load with 100 pF of SRAM is the slowest to settle after an overshoot, zero load with
+* no SRAM the quickest to overshoot, and 1 mA is the trim load. The start from a gate at
+* ground runs at zero load with 100 pF, where VOUT has the least current to pull it down from VIN.
+* Each run ends 25 us after its event, which leaves 3 us of averaging after the 20 us
+* limit and shows a miss of up to 2 us as a figure. The EN cycle and the MODE change
+* come 20 us after enable, where the first start must have settled.
+foreach case 1 2 3 4 5 6
+  alterparam csram = 0
+  alterparam iload_run = 0
+  alterparam gate_low = 0
+  alterparam t_en_off = 1
+  alterparam t_en_on = 2
+  alterparam t_mode = 1
+  set settle_from = 2u
+  set settle_stop = 27u
+  if $case eq 1
+    set case_name = noload
+  end
+  if $case eq 2
+    set case_name = sram
     alterparam csram = 100p
-    alterparam iload_run = 0
   end
-  if $case = 2
-    alterparam csram = 0
-    alterparam iload_run = 0
-  end
-  if $case = 3
-    alterparam csram = 0
+  if $case eq 3
+    set case_name = load_1ma
     alterparam iload_run = 1m
   end
-  reset
-  tran 20n 200u
-  meas tran vfinal avg v(vout) from=190u to=200u
-  meas tran vpeak max v(vout) from=5u to=200u
-  let outside = abs(v(vout) - vfinal) > 0.02*vfinal
-  let settle_us = (vecmax(time*outside) - 5u)*1e6
-  let peak_mv = (vpeak - vfinal)*1000
-  echo "case $case settle $&settle_us us overshoot $&peak_mv mV"
-  if settle_us > worst
-    let worst = settle_us
+  if $case eq 4
+    set case_name = gate_low
+    alterparam csram = 100p
+    alterparam gate_low = 1
   end
-  if peak_mv > peak_worst
-    let peak_worst = peak_mv
+  if $case eq 5
+    set case_name = en_cycle
+    alterparam iload_run = 1m
+    alterparam t_en_off = 22u
+    alterparam t_en_on = 27u
+    set settle_from = 27u
+    set settle_stop = 52u
+  end
+  if $case eq 6
+    set case_name = mode
+    alterparam iload_run = 1m
+    alterparam t_mode = 22u
+    alterparam mode_after = $&mode_other
+    set settle_from = 22u
+    set settle_stop = 47u
+  end
+  reset
+  tran 20n $settle_stop
+  .include benches/inc/settle.inc
+
+  set figure_name = settle_{$case_name}_us
+  let figure_value = $settle_us
+  .include benches/inc/figure.inc
+  set figure_name = overshoot_{$case_name}_mv
+  let figure_value = $overshoot_mv
+  .include benches/inc/figure.inc
+  set settles = ( $settles $settle_us )
+  if $case le 3
+    set overshoots = ( $overshoots $overshoot_mv )
   end
 end
-echo "settle_us = $&worst"
-echo "overshoot_mv = $&peak_worst"
+
+* WORST CASE
+set worst_values = ( $settles )
+.include benches/inc/worst.inc
+set figure_name = settle_us
+let figure_value = $worst_high
+.include benches/inc/figure.inc
+set worst_values = ( $overshoots )
+.include benches/inc/worst.inc
+set figure_name = overshoot_mv
+let figure_value = $worst_high
+.include benches/inc/figure.inc
 
 * VDDD ABSENT
 alterparam vddd_run = 0
 alterparam csram = 0
 alterparam iload_run = 0
+alterparam gate_low = 0
+alterparam t_mode = 1
 reset
-tran 20n 30u
-meas tran vstray max v(vout) from=5u to=30u
-let stray_mv = vstray*1000
-echo "vout_novddd_mv = $&stray_mv"
+tran 20n 20u
+meas tran vstray max v(vout) from=2u to=20u
+set figure_name = vout_novddd_mv
+let figure_value = vstray*1000
+.include benches/inc/figure.inc
 .endc
 .end

@@ -60,9 +60,9 @@ XMBS IB_BUF MODE_H DB VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u p
 XMR IREF_AB NG VSS VSS sg13_hv_nmos w=4u l=4u m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 0.75 uA, low-power part
 XMRF DR NG VSS VSS sg13_hv_nmos w=4u l=4u m=9 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 2.25 uA more in fast mode
 XMRS IREF_AB MODE_H DR VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; mode switch
-XMF IB_FAST NG VSS VSS sg13_hv_nmos w=4u l=4u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 0.5 uA, low-power part
-XMFF DF NG VSS VSS sg13_hv_nmos w=4u l=4u m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1.5 uA more in fast mode
-XMFS IB_FAST MODE_H DF VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; mode switch
+* IB_FAST sets the clamp and floor of the buffer's input tails, which keep K_I
+* in both modes, so it is not switched by MODE_H.
+XMF IB_FAST NG VSS VSS sg13_hv_nmos w=4u l=4u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 2 uA in both modes
 
 * WIRE LOADS
 CWNG NG VSS 50f  ; estimated wire load, gate bus to the sinks

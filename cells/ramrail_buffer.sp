@@ -1,4 +1,4 @@
-.subckt ramrail_buffer VIN VSS VA VD VG FAST IB IREF IBF EN_H
+.subckt ramrail_buffer VIN VSS INP INN VOUT VG SA IB IREF IBF EN_H ABS ABG
 
 * ENABLE
 XMENBP ENB EN_H VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; logic inverter, no static load
@@ -11,77 +11,122 @@ XMOFFIR IREF EN_H VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u p
 XMOFFIF IBF EN_H VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; bias diodes off
 XMOFFPC VBPC EN_H VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; cascode bias off
 XMOFFSE SENSE EN_H VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; selector mirror off
+XMOFFPA PA EN_H VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; adaptive sources off
+XMOFFPH PH EN_H VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; light-load branch off
+XMOFFTD TD EN_H VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; input tails off
 XMOFFNB NB ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; NMOS bias off
 XMOFFNF NF ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; NMOS bias off
 XMOFFNR NREF ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; mesh reference off
-XMOFFNS NSEL ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; mesh control off
+XMOFFNS ABS ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; mesh control off
 XMOFFMA MIRA ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; summing mirror off
-
-* TRANSLATOR
-XMTR VD VA TRS VSS sg13_hv_nmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u  ; 120 uA at VGS 1.0 V, 5.2 uA/um at L 1u, slow table
-XMTRS TRS EN_H VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; series enable, under 10 mV at 120 uA
-XMREP VD VD VIN VIN sg13_hv_pmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; one finger of the pass array, 1:100
-* Keep a floor current in the replica so VD stays below VIN when VA is at the bottom of
-* its range. Without it leakage lifts VD above VIN and the follower saturates.
-XMTRF VD NB VSS VSS sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; about 10 nA, 1/200 of an NMOS unit, pass floor 1 uA
-CWVD VD VSS 20f  ; estimated wire load
+XMOFFSA SA ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; sense diode off
+XMOFFTN TN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; NMOS tail off
 
 * BIAS
 XMPB IB IB VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; unit at 2 uA, 0.2 uA/um, gm/ID 13 at L 1u, tt table
 XMPBN NB IB VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; one unit, 2 uA
-XMNB NB NB VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; NMOS unit at 2 uA, 0.4 uA/um, gm/ID 15.5 at L 1u, tt table
+XMNB NB NB VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; NMOS unit at 2 uA, 0.4 uA/um at L 1u, tt table
 XMPR IREF IREF VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; unit at I_REF
 XMPRN NREF IREF VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; I_REF into the reference diode
-XMNREF NREF NREF VSS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 1.5 uA/um at L 2u, VGS 0.84 V, 0.25 V above the mesh NMOS, tt table
-XMPQ VBPC VBPC VIN VIN sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 1 uA/um at L 2u, VSG 1.02 V, 0.35 V above the cascodes, tt table
-XMNQ VBPC NB VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; one NMOS unit, 2 uA
+XMNREF NREF NREF VSS VSS sg13_hv_nmos w=6u l=3u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; 0.5 to 4.7 uA/um from no load to 10 mA, long so that XL and XR keep 0.15 V at no load and the mesh NMOS stay saturated at 10 mA, tt table
+XMPF IBF IBF VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; unit at 2 uA in both modes
+XMPFN NF IBF VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; one unit
+XMNF NF NF VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; NMOS unit at 2 uA
 
-* INPUT STAGE
-XMTP TP IB VIN VIN sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; two units, 4 uA
-XMIP1 XR VD TP TP sg13_hv_pmos w=120u l=0.45u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u  ; 2 uA at 0.017 uA/um, gm/ID 24.7 of 25.8 at L 0.45u, tt table
-XMIP2 XL FBI TP TP sg13_hv_pmos w=120u l=0.45u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u  ; matched to XMIP1
-XMTN TN NB VSS VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; two units, 4 uA
-XMIN1 YR VD TN VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; 2 uA at 0.05 uA/um, gm/ID 26.8 of 28.1 at L 0.45u, tt table
-XMIN2 YL FBI TN VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; matched to XMIN1
-VPFB FBI VG 0  ; follower loop break for buffer_loop, VG is the driven side
+* CASCODE BIAS
+* The PMOS cascodes carry the adaptive current, so their gate follows it: the diode
+* runs at four times their density and keeps about 0.2 V across the top sources.
+XMPQ VBPC VBPC VIN VIN sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 0.5 to 10 uA/um, tt table
+XMNQ VBPC NB VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; one NMOS unit, 2 uA
+XMSNQ VBPC SA VSS VSS sg13_hv_nmos w=15u l=1u ng=2 as=5.1p ad=5.1p ps=31.36u pd=31.36u  ; 0.15 of the sense diode, 30 uA at 10 mA
+
+* SENSE CHAIN
+* SA takes the current of the pass array's sense copy. One mirror chain adds it to
+* both top sources, and sinks at XL and XR take half of it back one stage earlier.
+* Any lag between a top and a bottom addition is a net current on the gate's
+* integrator, which closes a loop of its own through the copy; added equally to both
+* branches it cancels to first order behind the summing mirror.
+XMSND SA SA VSS VSS sg13_hv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=206.8u pd=206.8u  ; 2 uA/um at 10 mA, VGS 0.85 V, tt table
+XMSNP PA SA VSS VSS sg13_hv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=206.8u pd=206.8u  ; 1:1 into the PMOS diode
+XMSPD PA PA VIN VIN sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u pd=103.8u  ; 2 uA/um at 10 mA, 200 um2 for matching
+XMSPL YL PA VIN VIN sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u pd=103.8u  ; 1:1, adaptive top source, left
+XMSPR YR PA VIN VIN sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u pd=103.8u  ; 1:1, adaptive top source, right
+XMSNL XL SA VSS VSS sg13_hv_nmos w=50u l=1u ng=5 as=17p ad=17p ps=103.4u pd=103.4u  ; 1:2 of the top source at depth one, so half of the linear addition reaches the mirror
+XMSNR XR SA VSS VSS sg13_hv_nmos w=50u l=1u ng=5 as=17p ad=17p ps=103.4u pd=103.4u  ; matched to XMSNL
+XMSPX NREF PA VIN VIN sg13_hv_pmos w=12.5u l=1u ng=2 as=4.25p ad=4.25p ps=26.36u pd=26.36u  ; 1:8, 25 uA into the mesh reference at 10 mA
+
+* LIGHT-LOAD BRANCH
+* A second branch of the copy at four times the ratio, clamped at 16 uA by XMHK, gives
+* the summing mirror its range from 0.1 mA up. It is flat above 0.2 mA, so it adds no
+* gain to the copy's own loop there. Fed into the mesh reference as well, it set up a
+* resonance near 25 MHz at 0.1 mA (doc/notes, "Sense copy loop"), so it stays out of it.
+XMHD PH PH VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; branch diode, 1.6 uA/um at the clamp
+XMHC PH SA HQ VSS sg13_hv_nmos w=400u l=1u ng=40 as=136p ad=136p ps=827.2u pd=827.2u  ; 4:1 with the sense diode, 8 uA at 0.1 mA
+XMHK HQ NF VSS VSS sg13_hv_nmos w=40u l=1u ng=8 as=9.2p ad=7.6p ps=49.84u pd=41.52u  ; clamp, eight NMOS units, 16 uA in both modes
+XMHL YL PH VIN VIN sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u  ; 1:2, 32 uA into the left top node at the clamp, the mirror's range for C_f from 0.1 mA up
+XMHR YR PH VIN VIN sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u  ; 1:2, right top node
+
+* INPUT TAILS
+* Half the copy's current, clamped by XMTK at 2 uA (0.2 mA of load), plus a floor of 5%.
+* K_I is half its clamp when a step starts from 0.1 mA and falls towards no load.
+XMTD TD TD VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; tail diode, 0.05 to 2.05 uA
+XMTC TD SA TQ VSS sg13_hv_nmos w=50u l=1u ng=5 as=17p ad=17p ps=103.4u pd=103.4u  ; 1:2 with the sense diode, so K_I at no load stays near 5% of its clamp
+XMTK TQ NF VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; clamp, one NMOS unit, 2 uA in both modes
+XMTF TD NF VSS VSS sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; floor, 0.1 uA, 5% of the clamp
+XMTP TP TD VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; PMOS pair tail, 1:1
+XMTPN TN TD VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; turns the tail current round for the NMOS pair
+XMTND TN TN VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; NMOS tail diode
+XMTN TNS TN VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; NMOS pair tail, 1:1
+
+* INPUT PAIRS
+* g_f compares FB (INP) with VA (INN). FB is the higher input, since a higher
+* VG turns the pass device down.
+XMIP1 XR INP TP TP sg13_hv_pmos w=20u l=1u ng=2 as=4.4p ad=3.8p ps=24.88u pd=20.76u  ; 1 uA at 0.05 uA/um, weak inversion, tt table
+XMIP2 XL INN TP TP sg13_hv_pmos w=20u l=1u ng=2 as=4.4p ad=3.8p ps=24.88u pd=20.76u  ; matched to XMIP1
+XMIN1 YR INP TNS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 1 uA at 0.1 uA/um, weak inversion, tt table
+XMIN2 YL INN TNS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; matched to XMIN1
+
+* START-UP PULL
+* While VOUT is more than two PMOS thresholds below VIN, a few uA enter XR and pull VG
+* down, so the regulator starts even where the summing circuit's offset exceeds the tails'
+* floor. It is off in regulation: at 1.95 V, 100 C and VOUT 1.2 V it sees 0.75 V against 0.9 V.
+XMSUE SUE ENB VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; enable
+XMSUD SUD SUD SUE VIN sg13_hv_pmos w=2u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; one threshold of drop, a few uA at VOUT = 0
+XMSU XR VOUT SUD VIN sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; long enough to stay under 1 nA in regulation at 1.95 V, 100 C
 
 * SUMMING CIRCUIT
-XMSL YL IB VIN VIN sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; four units, 8 uA
-XMSR YR IB VIN VIN sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; four units, 8 uA
-XMCPL MIRA VBPC YL VIN sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  ; twice a mesh cascode, matches the right branch
-XMCNL MIRA NREF XL VSS sg13_hv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  ; twice a mesh NMOS
-XMML XL MIRA VSS VSS sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  ; 4 to 8 uA, 0.25 to 0.5 uA/um at L 1u, tt table
-XMMR XR MIRA VSS VSS sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  ; matched to XMML
+* The left cascodes are the common-gate input of C_f. A fall of VOUT pulls XL
+* down, XMCNL takes more from MIRA, the mirror sinks less at XR and VG falls.
+XMSL YL IB VIN VIN sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u  ; two units, 4 uA
+XMSR YR IB VIN VIN sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u  ; two units, 4 uA
+XMCPL MIRA VBPC YL VIN sg13_hv_pmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  ; twice a mesh cascode, matches the right branch
+XMCNL MIRA NREF XL VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  ; twice a mesh NMOS, 2.5 mS at 10 mA
+XMML XL MIRA VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=22p ad=19p ps=124.4u pd=103.8u  ; 2 uA/um at 10 mA, VDSAT 0.15 V, tt table
+XMMR XR MIRA VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=22p ad=19p ps=124.4u pd=103.8u  ; matched to XMML
+XCF VOUT XL cap_cmim w=27u l=27u  ; C_f, 1.1 pF, K_P = C_f/C_M = 1.4
 
 * FOLDED MESH
-XMCPA GP VBPC YR VIN sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; 3 uA at 0.075 uA/um, gm/ID 17.5 at L 1u, tt table
-XMCPB GN VBPC YR VIN sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; matched to XMCPA
-XMCNA GP NREF XR VSS sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; 3 uA at 0.075 uA/um, gm/ID 24 at L 1u, tt table
-XMCNB GN NSELG XR VSS sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; class-AB amplifier, matched to XMCNA
-VPAB NSELG NSEL 0  ; class-AB loop break for classab_loop, NSEL is the driven side
+XMCPA GP VBPC YR VIN sg13_hv_pmos w=40u l=0.45u ng=4 as=9.2p ad=7.6p ps=49.84u pd=41.52u  ; 2.5 uA/um at 10 mA, tt table
+XMCPB GN VBPC YR VIN sg13_hv_pmos w=40u l=0.45u ng=4 as=9.2p ad=7.6p ps=49.84u pd=41.52u  ; matched to XMCPA
+XMCNA GP NREF XR VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=9.2p ad=7.6p ps=49.84u pd=41.52u  ; 2.5 uA/um at 10 mA, XR near 0.2 V, tt table
+XMCNB GN ABG XR VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=9.2p ad=7.6p ps=49.84u pd=41.52u  ; class-AB amplifier, matched to XMCNA
 
 * MINIMUM SELECTOR
 XMSEN2 SENSE GN VSS VSS sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; output NMOS over k = 4
-XMSEL2 SENSE SENSE VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; same VSG as XMSEN1 at quiescence
-XMSEL1 SELM SENSE VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; mostly in triode, doubles the length of XMSEN1
-XMSEN1 NSEL GP SELM VIN sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; output PMOS over k = 4
-XMSELD NSEL NSEL VSS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; matched to XMNREF, regulated to I_REF
+XMSEL2 SENSE SENSE VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2 as=4.4p ad=3.8p ps=24.88u pd=20.76u  ; same VSG as XMSEN1 at quiescence
+XMSEL1 SELM SENSE VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2 as=4.4p ad=3.8p ps=24.88u pd=20.76u  ; mostly in triode, doubles the length of XMSEN1
+XMSEN1 ABS GP SELM VIN sg13_hv_pmos w=20u l=0.45u ng=2 as=4.4p ad=3.8p ps=24.88u pd=20.76u  ; output PMOS over k = 4
+XMSELD ABS ABS VSS VSS sg13_hv_nmos w=6u l=3u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; matched to XMNREF, regulated to its current
 
 * OUTPUT PAIR
-XMOP VG GP VIN VIN sg13_hv_pmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  ; 24 uA at 0.3 uA/um, gm/ID 15 at L 0.45u, tt table
-XMON VG GN VSS VSS sg13_hv_nmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u  ; 24 uA at 0.75 uA/um, gm/ID 18 at L 0.45u, tt table
-XCMP VG GP cap_cmim w=25.5u l=25.5u  ; 0.98 pF Miller, GBW about 4 MHz per input pair, buffer_loop above 60 deg
-XCMN VG GN cap_cmim w=25.5u l=25.5u  ; 0.98 pF Miller
-CWVG VG VSS 50f  ; estimated wire load to the pass array
+XMOP VG GP VIN VIN sg13_hv_pmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  ; 24 to 220 uA from no load to 10 mA, 0.3 to 2.8 uA/um, tt table
+XMON VG GN VSS VSS sg13_hv_nmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u  ; 24 to 220 uA, 0.75 to 7 uA/um, tt table
+XCMP VG GP cap_cmim w=16.3u l=16.3u  ; 0.4 pF Miller
+XCMN VG GN cap_cmim w=16.3u l=16.3u  ; 0.4 pF Miller, C_M = 0.8 pF in all, K_I = 3.7e7/s with both tails at the clamp
 
-* FAST PATH
-XMPF IBF IBF VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; unit at 2 uA
-XMPFN NF IBF VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; one unit, 2 uA
-XMNF NF NF VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; NMOS unit at 2 uA
-XMFS SF NF VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; common-gate bias, 2 uA
-XMFCG YL NREF SF VSS sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; same density as the mesh NMOS, source near 0.2 V
-XMFD YR NF VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; takes the same 2 uA from the right branch
-XCF FAST SF cap_cmim w=9u l=9u  ; 0.12 pF, keeps the fast loop about 6 dB under unity at 10 mA
-CWFS FAST VSS 20f  ; estimated wire load from VOUT
+* WIRE LOADS
+CWVG VG VSS 50f  ; estimated wire load to the pass array
+CWXL XL VSS 20f  ; estimated wire load, C_f to the summing circuit
+CWSA SA VSS 50f  ; estimated wire load, sense copy in the pass array to the buffer
 
 .ends ramrail_buffer

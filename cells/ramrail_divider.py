@@ -43,7 +43,7 @@ def tree_node(level, index):
 
 
 def netlist():
-    ports = " ".join(["VOUT", "VSS", "FB"] + [f"C{b}_H" for b in range(BITS)] + [f"C{b}_L" for b in range(BITS)])
+    ports = " ".join(["VOUT", "VSS", "FB", "FBF"] + [f"C{b}_H" for b in range(BITS)] + [f"C{b}_L" for b in range(BITS)])
     lines = ["* Written by cells/ramrail_divider.py; change the script and run it again.",
              f".subckt ramrail_divider {ports}", ""]
 
@@ -77,6 +77,17 @@ def netlist():
             lines.append(switch(f"XMH{bit}_{index}", high, f"C{bit}_H", out, "same switch"))
     lines.append("")
 
+    lines.append("* FAST DIVIDER")
+    lines.append("* The tap string's own capacitance to substrate (about 4 pF in each half) makes FB lag")
+    lines.append("* VOUT by hundreds of ns, which no end capacitor can compensate. The fast loop's")
+    lines.append("* integral input therefore reads FBF, a light rhigh divider compensated by two MIM")
+    lines.append("* capacitors. Its DC ratio only moves VA, which the OTA sets from FB.")
+    lines.append("XRFT VOUT FBF VSS rhigh w=0.5u l=367u b=0 m=1  ; 1 Mohm, 0.6 uA, about 40 fF to substrate")
+    lines.append("XRFB FBF VSS VSS rhigh w=0.5u l=367u b=0 m=1  ; matches XRFT")
+    lines.append("XCFT VOUT FBF cap_cmim w=25.8u l=25.8u  ; 1.0 pF, 25 times the resistors' own capacitance")
+    lines.append("XCFB FBF VSS cap_cmim w=23.4u l=23.4u  ; 0.82 pF, with the input pairs' gates makes the ratio 0.5")
+    lines.append("")
+
     lines.append("* WIRE LOADS")
     for tap in range(TAPS):
         lines.append(f"CWT{tap} TAP{tap} VSS {TAP_WIRE}  ; estimated wire load, tap to the tree")
@@ -84,6 +95,7 @@ def netlist():
         for index in range(TAPS >> bit):
             lines.append(f"CWM{bit}_{index} M{bit}_{index} VSS {NODE_WIRE}  ; estimated wire load, inside the tree")
     lines.append(f"CWFB FB VSS {FB_WIRE}  ; estimated wire load, route to the OTA")
+    lines.append(f"CWFF FBF VSS {FB_WIRE}  ; estimated wire load, route to the buffer")
     lines.append("")
     lines.append(".ends ramrail_divider")
     return "\n".join(lines) + "\n"

@@ -1,4 +1,4 @@
-.subckt ramrail_core VIN VSS VOUT VDDD VREF VTRIM EN MODE C0 C1 C2 C3 C4 STROBE CMP VGB VG VINC
+.subckt ramrail_core VIN VSS VOUT VDDD VREF VTRIM EN MODE C0 C1 C2 C3 C4 STROBE CMP VGB VG VAO VA VINC
 
 * LEVEL SHIFTERS
 XLSEN VIN VDDD VSS EN EN_H EN_L ramrail_levelshift
@@ -14,34 +14,26 @@ XLSSTB VIN VDDD VSS STROBE STROBE_H STROBE_L ramrail_levelshift
 XBIAS VIN VSS VDDD EN_H MODE_H IB_OTA IB_BUF IREF_AB IB_FAST ENQ_H ramrail_bias
 
 * SLOW LOOP
-XOTA VIN VSS VREF FB VA MIR IB_OTA ramrail_ota
-* Indirect compensation. VOUT drives the OTA's mirror diode, whose current the
-* divided mirror turns over into VA, so the feedback is negative (a capacitor from
-* VOUT to VA would be positive, since the translator inverts). With the grounded
-* capacitor at VA this is a proportional-integral controller. The proportional
-* gain is Cc / (50 C_VA), about 0.005, low enough that the loop crosses below the
-* buffer's poles at 10 mA, and the integrator sets the crossover at no load.
-XCC VOUT MIR cap_cmim w=35.6u l=35.6u   ; 1.9 pF
-XCVA VA VSS cap_cmim w=70.7u l=70.7u   ; 7.5 pF
-XDIV VOUT VSS FB C0_H C1_H C2_H C3_H C4_H C0_L C1_L C2_L C3_L C4_L ramrail_divider
+XOTA VIN VSS VREF FB VAO IB_OTA ENQ_H ramrail_ota
+XDIV VOUT VSS FB FBF C0_H C1_H C2_H C3_H C4_H C0_L C1_L C2_L C3_L C4_L ramrail_divider
 
-* BUFFER AND PASS
-XBUF VIN VSS VA VD VGB VOUT IB_BUF IREF_AB IB_FAST ENQ_H ramrail_buffer
-XPASS VIN VSS VG VOUT ramrail_pass
+* FAST LOOP AND PASS
+XBUF VIN VSS FBF VA VOUT VGB SA IB_BUF IREF_AB IB_FAST ENQ_H AB AB ramrail_buffer
+XPASS VIN VSS VG VOUT SA ramrail_pass
 
 * TRIM COMPARATOR
 XCMP VINC VSS VDDD VOUT VTRIM STROBE_H CMP ramrail_comparator
 
 * WIRE LOADS
-CWVA VA VSS 30f   ; estimated wire load, OTA to buffer
-CWVD VD VSS 20f   ; estimated wire load, replica to buffer input
-CWVOUT VOUT VSS 200f   ; estimated wire load, rail from pass to divider, comparator and fast path
+CWVA VAO VSS 30f   ; estimated wire load, OTA to buffer
+CWFB FB VSS 20f   ; estimated wire load, divider to both amplifiers
+CWVOUT VOUT VSS 200f   ; estimated wire load, rail from pass to divider, comparator and C_f
 
 .ends ramrail_core
 
-* The pass gate and the comparator supply are nets of the macro. ramrail_core
-* brings them out so the stability bench can put its probe where every loop
-* passes and the quiescent bench can leave the comparator out of its figure.
+* The pass gate, VA and the comparator supply are nets of the macro. ramrail_core
+* brings them out so the stability bench can break the fast loop at the gate and
+* the slow loop at VA, and the quiescent bench can leave the comparator out.
 .subckt ramrail_ldo VIN VSS VOUT VDDD VREF VTRIM EN MODE C0 C1 C2 C3 C4 STROBE CMP
-XCORE VIN VSS VOUT VDDD VREF VTRIM EN MODE C0 C1 C2 C3 C4 STROBE CMP VG VG VIN ramrail_core
+XCORE VIN VSS VOUT VDDD VREF VTRIM EN MODE C0 C1 C2 C3 C4 STROBE CMP VG VG VA VA VIN ramrail_core
 .ends ramrail_ldo

@@ -1,65 +1,62 @@
-.subckt ramrail_ota VIN VSS INP INN OUT MIR IB
+.subckt ramrail_ota VIN VSS INP INN OUT IB EN_H
 
-* TAIL MIRROR
-XMB IB IB VIN VIN sg13_hv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; 1 uA in, 0.2 uA/um at L 5u, pmos tt table
-XMT TAIL IB VIN VIN sg13_hv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; 1:1, 1 uA tail
+* BIAS
+XMB IB IB VIN VIN sg13_hv_pmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1 uA from ramrail_bias, VSG near 0.9 V
+XMBOFF IB EN_H VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; every mirror off while disabled
+XMT TAIL IB VIN VIN sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; one eighth of XMB, 125 nA, VDSAT about 0.2 V
 
 * INPUT PAIR
-* The pair is degenerated so that its transconductance (about 2.6 uS) stays low
-* for the slow-loop crossover while the tail is large enough for the aids.
-XM1 MIR INP S1 VIN sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u   ; 0.025 uA/um, gm/ID 24 at L 2u, tt table; 40 um2 for drift
-XM2 DN2 INN S2 VIN sg13_hv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u   ; FB side
-XR1 TAIL S1 VIN rhigh w=1u l=240u b=0 m=1   ; 330 kohm, 165 mV at 0.5 uA, against 1/gm of 80 kohm
-XR2 TAIL S2 VIN rhigh w=1u l=240u b=0 m=1   ; matches XR1
+* The wells sit on TAIL. With them on VIN the body effect left the tail only 0.1 V
+* of saturation at 1.75 V, slow and 0 C.
+XM1 DN INP TAIL TAIL sg13_hv_pmos w=20u l=5u as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; weak inversion at 62 nA, 100 um2 for 0.6 mV of offset
+XM2 OUT INN TAIL TAIL sg13_hv_pmos w=20u l=5u as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; FB side, inverting
 
-* CURRENT-DIVIDED OUTPUT
-* Both branch currents reach OUT through 50:1 mirrors, so the transconductance
-* at OUT is about 50 nS. This keeps the VA capacitor under 10 pF for the same
-* integrator as a 200 pF capacitor on the undivided pair.
-XM3 MIR MIR VSS VSS sg13_hv_nmos w=25u l=10u as=8.5p ad=8.5p ps=50.68u pd=50.68u   ; 0.02 uA/um, weak inversion, tt table
-XM4 OUT MIR VSS VSS sg13_hv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 1/50 of XM3, 10 nA sink, 20 um2 for matching
-XM5 DN2 DN2 VSS VSS sg13_hv_nmos w=25u l=10u as=8.5p ad=8.5p ps=50.68u pd=50.68u   ; matches XM3
-XM6 PX DN2 VSS VSS sg13_hv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; matches XM4
-XM7 PX PX VIN VIN sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 10 nA diode, 0.005 uA/um, pmos tt table
-XM8 OUT PX VIN VIN sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 1:1, 10 nA source
+* MIRROR
+XM3 DN DN VSS VSS sg13_hv_nmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1:1, DN within 0.15 V of VA, 40 um2 for 1.4 mV of offset
+XM4 OUT DN VSS VSS sg13_hv_nmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; same as XM3
 
-* AID THRESHOLD CURRENT
-XMPN NBA IB VIN VIN sg13_hv_pmos w=2.5u l=5u as=0.85p ad=0.85p ps=5.68u pd=5.68u   ; 0.5 uA threshold current
-XMNBA NBA NBA VSS VSS sg13_hv_nmos w=2u l=5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; threshold diode
+* OUTPUT CAPACITANCE
+XCA OUT VSS cap_cmim w=77u l=77u  ; C_A 8.9 pF, crossover near 25 kHz at tt with the buffer's 0.5 pF
+XMOFF OUT ENB VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; VA at ground while disabled, long against leakage at 100 C
 
-* AID TAPER
-* The aids move VA far faster than the slow loop can follow, so near regulation
-* they would hold VOUT in a limit cycle. Their current therefore decays after
-* enable. XCT pulls TAPG down with IB when the bias starts, and XMTU then lets
-* it rise at about 12 mV/us, so the aid current falls by e in about 3.5 us and
-* the limit cycle dies out some 35 us after enable. When the bias stops, IB and TAPG
-* return to VIN, which rearms the taper for the next enable.
-XCT TAPG IB cap_cmim w=54u l=54u   ; 4.4 pF
-XMTU TAPG IB VIN VIN sg13_hv_pmos w=1u l=19u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 1/19 of XMB, 53 nA
-XMTP NTAP TAPG VIN VIN sg13_hv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; 1 uA at the start, as XMB
-XMTN NTAP NTAP VSS VSS sg13_hv_nmos w=2u l=5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; taper diode
+* HOLD SWITCH
+XSW OUT HOLD INP VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; about 20 kohm, 0.2 us into C_A, under 0.2 mV of kick on C_A
 
-* OVERSHOOT AID
-* XA2 passes more than the 0.5 uA sink only when FB is about 25 mV above INP,
-* then XAP lets XAL pull up to 3 uA out of OUT.
-XMT2 TAIL2 IB VIN VIN sg13_hv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; 1 uA aid tail
-XA1 VSS INN TAIL2 VIN sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; twice XA2, sets the 25 mV threshold
-XA2 NAID INP TAIL2 VIN sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; 0.33 uA in regulation
-XMNA NAID NBA VSS VSS sg13_hv_nmos w=2u l=5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 0.5 uA against XA2
-XAP OUT NAID AL VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; switch
-XAL AL NTAP VSS VSS sg13_hv_nmos w=6u l=5u as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; three times XMTN, 3 uA at the start, then tapered
+* ARRIVAL
+* XRN copies the current of XM1, which the pair gives it only once FB is within about
+* 12 mV of INP and TAIL and DN have settled. It beats the 52 nA of XRP then, RDY
+* falls and XTF charges TC at once. Waiting for DN keeps an unsettled OTA from
+* winding VA up at the release.
+XRN RDY DN VSS VSS sg13_hv_nmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; same as XM3
+XRP RPS IB VIN VIN sg13_hv_pmos w=0.5u l=12u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; 52 nA, 0.42 of the tail
+XRS RDY TMO RPS VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; off once released
+XROFF RDY EN_H VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; RDY starts high
+XTF TC RDY VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TC to VIN within a few ns
 
-* START-UP AID
-* The mirror image of the overshoot aid. XB2 wins only when FB is about 25 mV
-* below INP, as after enable, and XBP then sources up to 3 uA into OUT.
-XMT3 TAIL3 IB VIN VIN sg13_hv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; 1 uA aid tail
-XB1 VSS INP TAIL3 VIN sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; twice XB2, sets the 25 mV threshold
-XB2 NBID INN TAIL3 VIN sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; 0.33 uA in regulation
-XMNB NBID NBA VSS VSS sg13_hv_nmos w=2u l=5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 0.5 uA against XB2
-XBN PUP NBID BL VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; switch
-XBL BL NTAP VSS VSS sg13_hv_nmos w=6u l=5u as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; as XAL
-XBD PUP PUP VIN VIN sg13_hv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; aid mirror diode, 0.5 uA/um at 3 uA
-XBP OUT PUP VIN VIN sg13_hv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; 1:1 into OUT
+* TIMEOUT
+* TC only ever rises while enabled, so it also keeps the released state until EN_H falls.
+XTI TC IB VIN VIN sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; 62 nA
+XCT TC VSS cap_cmim w=25u l=25u  ; 0.94 pF, timeout 5 to 13 us after enable over the corners
+XTOFF TC ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; cleared while disabled
+XTN TMOB TC VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; threshold near 0.5 V against XTP
+XTP TPS IB VIN VIN sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; 62 nA load
+XTS TMOB TMO TPS VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; off once released, which also snaps TMOB
+XTPOFF TMOB EN_H VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TMOB starts high
+XTOP TMO TMOB VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
+XTON TMO TMOB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
 
-CW_OUT OUT VSS 20f   ; estimated wire load
+* HOLD LOGIC
+XLEP ENB EN_H VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
+XLEN ENB EN_H VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
+XLAP1 HOLDB EN_H VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum NAND
+XLAP2 HOLDB TMOB VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum NAND
+XLAN1 HOLDB EN_H NA VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; series pair
+XLAN2 NA TMOB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; series pair
+XLHP HOLD HOLDB VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
+XLHN HOLD HOLDB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
+
+* WIRE LOADS
+CW_OUT OUT VSS 20f  ; estimated wire load, route to the buffer's pairs
+CW_DN DN VSS 5f  ; estimated wire load
+
 .ends ramrail_ota

@@ -15,7 +15,7 @@ MODELS = PDK / "models"
 OSDI = PDK / "osdi" / "psp103.osdi"
 
 CORNERS = {"tt": ("mos_tt", 27, 1.80), "slow": ("mos_ss", 0, 1.75), "fast": ("mos_ff", 100, 1.95)}
-LENGTHS_UM = [0.45, 1.0, 2.0, 5.0]
+LENGTHS_UM = [0.45, 1.0, 2.0, 4.0, 5.0, 10.0, 12.5, 20.0]
 WIDTH_UM = 10.0
 VDS = 0.6
 VGS_STEP = 0.01
@@ -47,6 +47,43 @@ wrdata out.txt {saves}
 """
 
 
+FIELDS = 12  # six saved vectors, each written by wrdata as a sweep value and a device value
+
+
+def parse_sweep(text, length):
+    """Rows of the table from wrdata's output. A line that is not twelve finite numbers on one sweep value raises."""
+    rows = []
+    for number, line in enumerate(text.split("\n"), 1):
+        if not line.strip():
+            continue
+        cols = line.split()
+        if len(cols) != FIELDS:
+            raise ValueError(f"line {number} of the sweep has {len(cols)} fields, not {FIELDS}: {line!r}")
+        try:
+            values = [float(col) for col in cols]
+        except ValueError:
+            raise ValueError(f"line {number} of the sweep has a field that is not a number: {line!r}") from None
+        if not all(map(math.isfinite, values)) or len(set(values[0::2])) != 1:
+            raise ValueError(f"line {number} of the sweep is not finite numbers on one sweep value: {line!r}")
+        vgs = abs(values[0])
+        ids, gm, gds, vth, vdss, cgg = (abs(values[i]) for i in (1, 3, 5, 7, 9, 11))
+        if ids <= 0 or vgs < 0.2:
+            continue
+        rows.append({
+            "l_um": length,
+            "vgs_v": round(vgs, 4),
+            "id_per_w_ua_um": ids / WIDTH_UM * 1e6,
+            "gm_id_per_v": gm / ids,
+            "gm_gds": gm / gds if gds > 0 else math.inf,
+            "ft_mhz": gm / (2 * math.pi * cgg) * 1e-6 if cgg > 0 else 0.0,
+            "vdsat_v": vdss,
+            "vth_v": vth,
+        })
+    if not rows:
+        raise ValueError("no rows in the sweep")
+    return rows
+
+
 def run_one(job):
     device, length, corner = job
     with tempfile.TemporaryDirectory() as work:
@@ -56,33 +93,15 @@ def run_one(job):
         out = Path(work, "out.txt")
         if done.returncode != 0 or not out.exists():
             raise RuntimeError(f"ngspice failed for {job}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-        rows = []
-        for line in out.read_text().split("\n"):
-            cols = line.split()
-            if len(cols) != 12:
-                continue
-            vgs = abs(float(cols[0]))
-            ids, gm, gds, vth, vdss, cgg = (abs(float(cols[i])) for i in (1, 3, 5, 7, 9, 11))
-            if ids <= 0 or vgs < 0.2:
-                continue
-            rows.append({
-                "l_um": length,
-                "vgs_v": round(vgs, 4),
-                "id_per_w_ua_um": ids / WIDTH_UM * 1e6,
-                "gm_id_per_v": gm / ids,
-                "gm_gds": gm / gds if gds > 0 else math.inf,
-                "ft_mhz": gm / (2 * math.pi * cgg) * 1e-6 if cgg > 0 else 0.0,
-                "vdsat_v": vdss,
-                "vth_v": vth,
-            })
-        if not rows:
-            raise RuntimeError(f"no rows parsed for {job}")
-        return job, rows
+        try:
+            return job, parse_sweep(out.read_text(), length)
+        except ValueError as error:
+            raise RuntimeError(f"{job}: {error}") from None
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     OUT.mkdir(exist_ok=True)
     jobs = [(d, l, c) for d in ("nmos", "pmos") for c in CORNERS for l in LENGTHS_UM]

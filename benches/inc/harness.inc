@@ -20,7 +20,10 @@ ctarget vtrim 0 1p
 
 * CONTROLS AT VDDD
 * The code is one voltage, so that a bench can sweep it with dc.
-ven en_s 0 dc {powered*vddd_run} pwl(0 {powered*vddd_run} {t_en} {powered*vddd_run} {t_en+2n} {vddd_run})
+* EN falls again at t_en_off and rises at t_en_on. The defaults lie beyond every run, so only a
+* deck that cycles EN changes them.
+.param t_en_off=1 t_en_on=2
+ven en_s 0 dc {powered*vddd_run} pwl(0 {powered*vddd_run} {t_en} {powered*vddd_run} {t_en+2n} {vddd_run} {t_en_off} {vddd_run} {t_en_off+2n} 0 {t_en_on} 0 {t_en_on+2n} {vddd_run})
 ren en_s en 1k
 vmode mode_s 0 dc {fast*vddd_run} pwl(0 {fast*vddd_run} {t_mode} {fast*vddd_run} {t_mode+2n} {mode_after*vddd_run})
 rmode mode_s mode 1k

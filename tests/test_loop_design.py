@@ -1,0 +1,232 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "sizing"))
+import loop_design  # noqa: E402
+
+TABLES = Path(loop_design.TABLES)
+
+
+# KNOWN LOOPS
+def test_integrator_with_pole():
+    gain, tau = 1e8, 1e-8
+    s = 1j * loop_design.OMEGA
+    margin, crossover = loop_design.phase_margin(loop_design.OMEGA, gain / (s * (1 + s * tau)), 1)
+    expected = math.sqrt((-1 + math.sqrt(1 + 4 * tau**2 * gain**2)) / (2 * tau**2))
+    assert crossover == pytest.approx(expected, rel=5e-3)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(expected * tau)), abs=0.2)
+
+
+def test_double_integrator_with_zero():
+    gain, zero = 1e12, 5e5
+    s = 1j * loop_design.OMEGA
+    margin, crossover = loop_design.phase_margin(loop_design.OMEGA, gain * (1 + s / zero) / s**2, 2)
+    square = gain**2 / zero**2
+    expected = math.sqrt((square + math.sqrt(square**2 + 4 * gain**2)) / 2)
+    assert crossover == pytest.approx(expected, rel=5e-3)
+    assert margin == pytest.approx(math.degrees(math.atan(expected / zero)), abs=0.2)
+
+
+def test_unstable_loop_gives_negative_margin():
+    gain, tau = 1e14, 1e-8
+    s = 1j * loop_design.OMEGA
+    margin, crossover = loop_design.phase_margin(loop_design.OMEGA, gain / (s**2 * (1 + s * tau)), 2)
+    roots = np.roots([tau**2, 1.0, 0.0, -gain**2])
+    expected = math.sqrt(max(root.real for root in roots if abs(root.imag) < 1e-6 * abs(root)))
+    assert crossover == pytest.approx(expected, rel=5e-3)
+    assert margin == pytest.approx(-math.degrees(math.atan(expected * tau)), abs=0.2)
+
+
+def test_pass_loop_with_proportional_gain():
+    gm, gds, c_load, k_p, tau = 30e-3, 1.5e-3, 50e-12, 2.0, 1e-9
+    loop = loop_design.Loop(k_p=k_p, k_i=0.0, gate=tau)
+    (gain, integrators), = loop_design.loop_gains(loop, gm, gds, c_load, 10e-3).values()
+    margin, crossover = loop_design.phase_margin(loop_design.OMEGA, gain, integrators)
+
+    conductance = gds + 1 / loop_design.R_DIVIDER
+    a, b, c = (c_load * tau) ** 2, c_load**2 + (conductance * tau) ** 2, conductance**2 - (gm * k_p) ** 2
+    expected = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    phase = math.degrees(math.atan(expected * c_load / conductance) + math.atan(expected * tau))
+    assert crossover == pytest.approx(expected, rel=5e-3)
+    assert margin == pytest.approx(180 - phase, abs=0.2)
+
+
+def test_integral_path_costs_phase():
+    gm, gds, c_load = 30e-3, 1.5e-3, 50e-12
+    base = loop_design.Loop(k_p=2.0, k_i=0.0, gate=1e-9)
+    integral = loop_design.Loop(k_p=2.0, k_i=3e7, gate=1e-9)
+    margins = [loop_design.phase_margin(loop_design.OMEGA, *next(iter(
+        loop_design.loop_gains(loop, gm, gds, c_load, 10e-3).values())))[0] for loop in (base, integral)]
+    assert 0.3 < margins[0] - margins[1] < 3
+
+
+def test_worse_crossing_is_taken_in_either_order():
+    omega = np.logspace(3, 9, 601)
+    magnitude = np.interp(np.log10(omega), [3, 5, 6, 7, 9], [2.0, 0.5, 0.5, 2.0, 0.1])
+    for first, second in ((-120.0, -150.0), (-150.0, -120.0)):
+        phase = np.where(np.log10(omega) < 5.5, first, second)
+        margin, _ = loop_design.phase_margin(omega, magnitude * np.exp(1j * np.radians(phase)), 1)
+        assert margin == pytest.approx(30.0, abs=0.5)
+
+
+def test_gain_that_never_crosses_fails():
+    s = 1j * loop_design.OMEGA
+    with pytest.raises(ValueError):
+        loop_design.phase_margin(loop_design.OMEGA, 1e-3 / (1 + s * 1e-9), 1)
+
+
+# WORST OF
+def test_worst_margin_in_both_orders():
+    results = [{"margin": 52.0, "where": "a"}, {"margin": 41.0, "where": "b"}]
+    assert loop_design.worst_margin(results)["where"] == "b"
+    assert loop_design.worst_margin(results[::-1])["where"] == "b"
+
+
+def test_worst_droop_in_both_orders():
+    results = [{"droop": 95.0, "where": "a"}, {"droop": 130.0, "where": "b"}]
+    assert loop_design.worst_droop(results)["where"] == "b"
+    assert loop_design.worst_droop(results[::-1])["where"] == "b"
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        loop_design.worst_margin([])
+    with pytest.raises(ValueError):
+        loop_design.worst_droop([])
+
+
+# LOAD STEP
+class LinearDevice:
+    def __init__(self, gm, gds, current, gate):
+        self.gm, self.gds, self.current, self.gate = gm, gds, current, gate
+        self.vin = np.array([1.8])
+        self.vg_low = np.array([0.0])
+
+    def currents(self, vg, vout):
+        copy = self.current + self.gm * (self.gate - vg)
+        return copy - self.gds * (vout - loop_design.VOUT_SET), copy, np.ones_like(vg)
+
+    def copy_current(self, vg):
+        return self.currents(vg, np.full_like(vg, loop_design.VOUT_SET))[1]
+
+
+def ramp_response(t, a, b, c, tau):
+    """Response of (1 + s tau) / (a s^2 + b s + c) to a unit ramp starting at t = 0."""
+    t = np.maximum(t, 0.0)
+    response = t / c + (tau * c - b) / c**2
+    for pole in np.roots([a, b, c]):
+        response = response + np.real((1 + pole * tau) / ((2 * a * pole + b) * pole**2) * np.exp(pole * t))
+    return np.where(t > 0, response, 0.0)
+
+
+def test_proportional_loop_follows_analytic_ramp():
+    gm, gds, k_p, tau, c_load = 10e-3, 1e-3, 2.0, 0.5e-9, 50e-12
+    start, step, delay, ramp = 1e-3, 2e-3, 5e-9, 20e-9
+    device = LinearDevice(gm, gds, start + loop_design.DIVIDER_CURRENT, 1.0)
+
+    def load(t):
+        return start + step * min(1.0, max(0.0, (t - delay) / ramp))
+
+    loop = loop_design.Loop(k_p=k_p, k_i=0.0, gate=tau)
+    times, vout, vg = loop_design.transient(device, [loop], c_load, stop=80e-9, step=50e-12, load=load, settle=0)
+
+    conductance = gds + 1 / loop_design.R_DIVIDER
+    a, b, c = c_load * tau, c_load + conductance * tau, conductance + gm * k_p
+    slope = step / ramp
+    error = -slope * (ramp_response(times - delay, a, b, c, tau) - ramp_response(times - delay - ramp, a, b, c, tau))
+    assert vg[0, 0] == pytest.approx(1.0, abs=1e-9)
+    assert np.max(np.abs(vout[:, 0] - loop_design.VOUT_SET - error)) < 1e-3 * np.max(np.abs(error))
+    assert vout[-1, 0] - loop_design.VOUT_SET == pytest.approx(-step / c, rel=1e-3)
+
+
+def test_droop_of_known_waveform():
+    times = np.linspace(0, 100e-9, 101)
+    vout = 1.2 - 0.08 * np.sin(np.pi * np.clip((times - 20e-9) / 60e-9, 0, 1))
+    assert loop_design.droop(times, vout[:, None], start=10e-9)[0] == pytest.approx(0.08, rel=1e-6)
+
+
+def test_droop_still_falling_fails():
+    times = np.linspace(0, 100e-9, 101)
+    vout = 1.2 - 1e6 * np.clip(times - 20e-9, 0, None)
+    with pytest.raises(ValueError):
+        loop_design.droop(times, vout[:, None], start=10e-9)
+
+
+# SWEEP TABLES
+def test_committed_tables_load():
+    tables = loop_design.load_tables()
+    point = tables["tt"].operating_point(10e-3 + loop_design.DIVIDER_CURRENT)
+    assert 0.5 < point["vg"] < 0.8
+    assert 20e-3 < point["gm"] < 50e-3
+
+
+def copy_table(tmp_path, edit):
+    lines = (TABLES / "hv_pass_tt.csv").read_text().splitlines()
+    path = tmp_path / "hv_pass_tt.csv"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    return path
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(loop_design.TableError):
+        loop_design.load_table(tmp_path / "hv_pass_tt.csv", "tt")
+
+
+def test_missing_tables_fail_the_study(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop_design, "TABLES", tmp_path)
+    monkeypatch.setattr(loop_design, "REPORT", tmp_path / "loop_design.md")
+    with pytest.raises(loop_design.TableError):
+        loop_design.main([])
+    assert not (tmp_path / "loop_design.md").exists()
+
+
+def test_unchanged_copy_loads(tmp_path):
+    loop_design.load_table(copy_table(tmp_path, lambda lines: lines), "tt")
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: lines[:3] + [lines[3].replace("e-", "x-", 1)] + lines[4:],
+    lambda lines: lines[:3] + [lines[3] + ",1.0"] + lines[4:],
+    lambda lines: lines[:3] + [lines[3].replace(",", ",,", 1)] + lines[4:],
+    lambda lines: lines[:3] + [lines[3].rsplit(",", 1)[0] + ",nan"] + lines[4:],
+    lambda lines: lines[:3] + lines[4:],
+    lambda lines: lines[:3] + [lines[3].replace(",", ",-", 2).replace(",-", ",", 1)] + lines[4:],
+    lambda lines: lines[:2] + ["vg_v,vout_v,id_a,gm_s,gds_s"] + lines[3:],
+    lambda lines: [lines[0], lines[1].replace("vin_v=1.80", "vin_v=1.75")] + lines[2:],
+    lambda lines: [lines[0], lines[1].replace("corner=tt", "corner=nokit")] + lines[2:],
+    lambda lines: lines[:3],
+    lambda lines: [],
+])
+def test_garbled_table_fails(tmp_path, edit):
+    with pytest.raises(loop_design.TableError):
+        loop_design.load_table(copy_table(tmp_path, edit), "tt")
+
+
+def test_table_of_another_corner_fails(tmp_path):
+    path = tmp_path / "hv_pass_tt.csv"
+    shutil.copy(TABLES / "hv_pass_fast.csv", path)
+    with pytest.raises(loop_design.TableError):
+        loop_design.load_table(path, "tt")
+
+
+def test_garbled_sweep_output_fails():
+    good = " ".join(["1.0"] * 10)
+    assert len(loop_design.parse_sweep(good + "\n\n", 1.8)) == 1
+    with pytest.raises(loop_design.TableError):
+        loop_design.parse_sweep(good + "\n" + " ".join(["1.0"] * 9), 1.8)
+    with pytest.raises(loop_design.TableError):
+        loop_design.parse_sweep(good + "\n" + " ".join(["1.0"] * 9 + ["1.0x"]), 1.8)
+    with pytest.raises(loop_design.TableError):
+        loop_design.parse_sweep("", 1.8)
+
+
+def test_cell_without_pass_devices_fails(tmp_path):
+    cell = tmp_path / "ramrail_pass.sp"
+    cell.write_text(".subckt ramrail_pass VIN VSS VG VOUT\nXC0 VOUT VSS cap_cmim w=57.7u l=57.7u\n.ends\n")
+    with pytest.raises(RuntimeError):
+        loop_design.pass_instances(cell)
