@@ -28,7 +28,7 @@ XMPBN NB IB VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u 
 XMNB NB NB VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; NMOS unit at 2 uA, 0.4 uA/um at L 1u, tt table
 XMPR IREF IREF VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; unit at I_REF
 XMPRN NREF IREF VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; I_REF into the reference diode
-XMNREF NREF NREF VSS VSS sg13_hv_nmos w=6u l=3u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; 0.5 to 4.7 uA/um from no load to 10 mA, long so that XL and XR keep 0.15 V at no load and the mesh NMOS stay saturated at 10 mA, tt table
+XMNREF NREF NREF VSS VSS sg13_hv_nmos w=6u l=3u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; 0.5 to 3.3 uA/um from no load to 10 mA, long so that XL and XR keep 0.15 V at no load, tt table
 XMPF IBF IBF VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; unit at 2 uA in both modes
 XMPFN NF IBF VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; one unit
 XMNF NF NF VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; NMOS unit at 2 uA
@@ -53,7 +53,7 @@ XMSPL YL PA VIN VIN sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u pd=10
 XMSPR YR PA VIN VIN sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u pd=103.8u  ; 1:1, adaptive top source, right
 XMSNL XL SA VSS VSS sg13_hv_nmos w=50u l=1u ng=5 as=17p ad=17p ps=103.4u pd=103.4u  ; 1:2 of the top source at depth one, so half of the linear addition reaches the mirror
 XMSNR XR SA VSS VSS sg13_hv_nmos w=50u l=1u ng=5 as=17p ad=17p ps=103.4u pd=103.4u  ; matched to XMSNL
-XMSPX NREF PA VIN VIN sg13_hv_pmos w=12.5u l=1u ng=2 as=4.25p ad=4.25p ps=26.36u pd=26.36u  ; 1:8, 25 uA into the mesh reference at 10 mA
+XMSPX NREF PA VIN VIN sg13_hv_pmos w=8.3u l=1u as=2.822p ad=2.822p ps=17.28u pd=17.28u  ; 1:12, 17 uA into the mesh reference at 10 mA; 1:8 left 38 deg in low-power mode at 1 mA with 100 pF, 1:16 left 37 deg at 10 mA with no SRAM at the fast corner
 
 * LIGHT-LOAD BRANCH
 * A second branch of the copy at four times the ratio, clamped at 16 uA by XMHK, gives
@@ -119,8 +119,8 @@ XMSEN1 ABS GP SELM VIN sg13_hv_pmos w=20u l=0.45u ng=2 as=4.4p ad=3.8p ps=24.88u
 XMSELD ABS ABS VSS VSS sg13_hv_nmos w=6u l=3u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; matched to XMNREF, regulated to its current
 
 * OUTPUT PAIR
-XMOP VG GP VIN VIN sg13_hv_pmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  ; 24 to 220 uA from no load to 10 mA, 0.3 to 2.8 uA/um, tt table
-XMON VG GN VSS VSS sg13_hv_nmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u  ; 24 to 220 uA, 0.75 to 7 uA/um, tt table
+XMOP VG GP VIN VIN sg13_hv_pmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  ; 24 to 160 uA from no load to 10 mA, 0.3 to 2 uA/um, tt table
+XMON VG GN VSS VSS sg13_hv_nmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u  ; 24 to 160 uA, 0.75 to 5 uA/um, tt table
 XCMP VG GP cap_cmim w=16.3u l=16.3u  ; 0.4 pF Miller
 XCMN VG GN cap_cmim w=16.3u l=16.3u  ; 0.4 pF Miller, C_M = 0.8 pF in all, K_I = 3.7e7/s with both tails at the clamp
 

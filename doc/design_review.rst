@@ -215,3 +215,379 @@ its figure.
      - startup at fast = 0 and 1 (startup.sp)
      - Yes. startup stays pending while it misses.
 
+
+First circuit and revised loop
+------------------------------
+
+Rows 12 to 38 come from a reading of the first transistor circuit, run one
+corner at a time, and of the loop that was planned after it. The plan's
+ideal-controller study was rebuilt in a script and extended with the effects it
+had left out, first at the typical corner and then at every corner and
+crossing. A figure in the failing case comes from that loop model or from hand
+calculation with the PDK's device data, unless the row says it comes from the
+schematic. Each finding changed the plan, and no limit was eased.
+
+Row 12 is case S1 as the first circuit showed it. Row 34 is the change of
+architecture that followed, in which nested loops replace the current
+translator of row P, its replica and the follower. Rows 17, 24, 27 and 29
+concern the follower and the translator alone, so their cases no longer arise,
+and they stay to record why the loop changed. Rows M1 and M2 are two faults
+in the benches' own measurements, found in the same reading.
+
+Whether a row is met is reported by the bench named in it, not in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 16 10
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Test exists
+   * - 12
+     - Fast mode, tt, 0.1 to 10 mA in 100 ns, on the first circuit's
+       schematic. VOUT falls from 1.207 V to 0.002 V within 50 ns and stays
+       there, while VG moves by 40 mV. The fast path's gain was C_f over the
+       Miller capacitance (about 0.1), the follower pulled VG back towards
+       VD, and VA moved at 1.3 mV/us.
+     - Blocks droop
+     - A type-2 fast loop into the buffer's summing circuit. C_f gives the
+       proportional gain K_P, g_f in the class-AB stage the integral gain
+       K_I, and the gate path is near 1 ns at 10 mA.
+     - droop at every corner (droop.sp). The loop-design script's tables
+       (``make loop``).
+     - Yes
+   * - 13
+     - The ideal-controller study itself. K_P 2 and K_I 3e7/s give 125 mV of
+       droop, but only 46° at 10 mA with 1 ns of gate-path delay and 29° with
+       3 ns. The first circuit's output stage alone had 2.6 ns.
+     - Blocks phase_margin at full load
+     - The buffer's bias follows the load, taken from a sense copy of the
+       pass device (row 15), so the gate path is fast at 10 mA.
+     - phase_margin at 10 mA with 0 and 100 pF of SRAM (stability.sp)
+     - Yes. No bench prints the gate-path delay itself.
+   * - 14
+     - The C_f input's pole. With C_f of 4 pF on 10 uA of bias (0.28 mS) it
+       lies at 10 MHz, and the loop at 10 mA with 50 pF has -21°. Even
+       5.6 mS in the input leaves 28.5°.
+     - Blocks phase_margin at full load
+     - C_f and C_M scaled down together, to 1.1 pF and 0.8 pF. C_f enters at
+       the source of the summing circuit's left NMOS cascode, which is its
+       common-gate input, and that pole is counted in the gate path.
+     - phase_margin at 10 mA with 0 pF of SRAM (stability.sp)
+     - Yes
+   * - 15
+     - A bias copied from the translator current cannot move within the
+       100 ns ramp, so g_f and the output stage keep their 0.1 mA bias
+       through the step. That gives 243 mV of droop, and 30° at 10 mA until
+       VA catches up.
+     - Blocks droop
+     - The output stage and the C_f input are biased from a sense copy on
+       VG, two fingers of the pass array (ramrail_pass port SA). The input
+       tails take half of the copy's current, clamped at 2 uA with a floor
+       of 5%.
+     - droop (droop.sp). phase_margin at 10 mA (stability.sp).
+     - Yes
+   * - 16
+     - No load with 150 pF. A full K_I leaves about 20°. A minimum load of
+       40 uA gives 39 to 41° once the slow loop is counted, and 45° would
+       take about 100 uA when hot, which raises the fast-mode Iq to 180 uA.
+     - Blocks phase_margin at no load, or iq_fast
+     - No minimum load. K_I follows the sense copy down towards no load,
+       until the tails reach their floor.
+     - phase_margin at no load with 100 pF (stability.sp). iq_fast (iq.sp).
+     - Yes
+   * - 17
+     - After a step VG sits 0.56 V away from VD, so the follower's input
+       pairs switch fully against the fast path. The droop is 150 mV at
+       2.5 uA of net tail current and 178 mV at 5 uA, with 42 to 83 mV of
+       standing error until VA moves.
+     - Risks droop
+     - None needed. The follower and the translator were removed with the
+       nested loops (row 34), so the case no longer arises.
+     - droop (droop.sp)
+     - Yes
+   * - 18
+     - Low-power mode, 1 mA and 50 pF. The output stage runs at a quarter of
+       its current with K_P unchanged, which leaves about 37° before the
+       C_f pole and the slow loop are counted.
+     - Blocks phase_margin in low-power mode
+     - Settled by row 30.
+     - phase_margin in low-power mode at 1 mA with 0 pF of SRAM
+       (stability.sp)
+     - Yes
+   * - 19
+     - Start-up on the slow loop. A slow loop a decade below the fast
+       no-load crossover (0.33 to 0.41 MHz) has a time constant of at least
+       3.9 us and brings VOUT within 2% only near 23 us. An AC-coupled
+       integral input acts like 72 pF during the ramp and needs about 36 us.
+       On the first circuit's schematic, once the bench was corrected (M1),
+       start-up took 137 to 195 us at the crossings, and at no load with
+       100 pF VOUT had not returned after 200 us.
+     - Blocks startup
+     - The inputs of g_f are DC-coupled, and the slow loop is the OTA,
+       crossing at 20 to 31 kHz with a gain near one (row 34). VA is held at
+       VREF until FB arrives, with a timeout (row 37).
+     - startup in both modes at no load with 0 and 100 pF and at 1 mA
+       (startup.sp). slowloop at 1 mA (slowloop.sp).
+     - Yes
+   * - 20
+     - Untrimmed error. The OTA's 50:1 output mirrors (20 um² devices at
+       10 nA behind a 2.3 to 2.6 uS degenerated pair) give 20 to 22 mV of
+       sigma at VOUT. Six tt samples of the first circuit's schematic spread
+       by 27 mV, and one sat 63 to 67 mV low, outside the trim's 38 mV
+       half-range. The OTA's tail was also in triode at 1.75 V, slow corner,
+       0 °C.
+     - Blocks trim_after and trim_after_lp
+     - No divided mirrors. The OTA is a 125 nA PMOS 5T with 1:1 mirrors.
+       The untrimmed sigma at VOUT must stay within 7.5 mV, and the tail
+       must keep 0.1 V of saturation margin at the slow corner.
+     - trim_after and trim_after_lp with their samples (trim.py).
+       ota_offset, which also prints the tail's saturation margin (ota.sp).
+     - Yes
+   * - 21
+     - Trim settling. The slow loop had a tail with a time constant near
+       60 us, so 16 us of SETTLE left about 1.7 mV of a 20 mV trial against a
+       0.5 mV budget. On the schematic the first step of the trim range read
+       2.215 mV at the slow corner (see the failure note "Trim range bench
+       reads a short first step").
+     - Blocks trim_step_min, risks trim_after
+     - The OTA alone sets the slow loop after the change of row 34. SETTLE
+       must cover five of its time constants, measured at 1 mA.
+     - slowloop (slowloop.sp). trim_step_min (trimrange.sp). trim_after
+       (trim.py). logic_bench checks SETTLE.
+     - Yes, except the logic bench, which is not built
+   * - 22
+     - The sense copy closes a loop of its own, since a lower VG raises its
+       current and adds bias to the stage that drives VG. If mismatch or the
+       mesh's reference turns that bias into a net pull on VG, a loop gain
+       above one latches the gate at full bias. At power-up VG can start
+       anywhere between ground and VIN.
+     - Risks droop, iq_fast and startup
+     - The copy's current is added to both top nodes of the summing circuit
+       and half of it is taken back at the bottom. The light-load branch
+       stays out of the mesh reference (see the failure note "Sense copy
+       loop").
+     - sense_loop, the copy's own loop gain at every corner (sense_loop.sp).
+       startup with VG held at ground before enable (startup.sp).
+     - Yes
+   * - 23
+     - Operating points. In a clean-clone run of the first circuit's
+       schematic, six benches (loadreg, stability, buffer_loop,
+       classab_loop, classab, noise) took their state from a transient ramp
+       of up to 600 us. A small-signal figure could then rest on an
+       unsettled state, and most of the CI time went there.
+     - Risks phase_margin, noise and CI time
+     - buffer_loop, classab_loop and classab step a plain operating point
+       from a 20 us seed and fail on a step that does not converge.
+       stability, loadreg and noise fail unless their transient state is
+       settled and regulating.
+     - Each of the six benches
+     - Yes
+   * - 24
+     - The follower's pull against a smaller Miller capacitor. Row 17's
+       0.5 uA assumed C_M of 2 pF (g_f 60 uS). With C_f and C_M scaled to
+       1 pF and 0.5 pF for row 14, g_f is 15 uS, and the same pull gives
+       143 mV of droop at tt and 163 mV at the slow-hot crossing.
+     - Blocks droop at the crossing
+     - None needed. The follower and the translator were removed with the
+       nested loops (row 34), so the case no longer arises.
+     - droop at every corner (droop.sp) and at the crossings
+       (``make crossings``)
+     - Yes
+   * - 25
+     - Gate-path current at 10 mA. With the output pair at 240 uA, ten times
+       its no-load current, the output stage's pole alone is 0.50 to 0.75 ns.
+       A plain common-gate C_f input needs 23 mS (about 1.5 mA) for 0.2 ns
+       at 3 pF. The path comes to 0.8 ns or more, where K_P 3 keeps only 41
+       to 43° at 10 mA with 50 pF.
+     - Blocks phase_margin at full load
+     - The plan aims at K_P 2.2, K_I 5e7/s and at most 0.7 ns. The design
+       uses K_P of about 1.4 and K_I of about 3.7e7/s at the tails' clamp,
+       because a higher K_P cost margin at 10 mA with 100 pF (see the
+       failure note "K_P and K_I against the margins at both ends of the
+       load range"). The sense copy's gate is part of the pass gate.
+     - phase_margin at 10 mA with 0 pF of SRAM (stability.sp). The
+       loop-design script (``make loop``).
+     - Yes. No bench prints the gate-path delay itself.
+   * - 26
+     - The slow loop at no load with 150 pF. Around the closed fast loop the
+       OTA sees a pole at (g_f + G_p G_L/gm)/(C_f + (C_M G_L + G_p C_L)/gm),
+       near 46 kHz, so a slow loop crossing at 66 kHz keeps 27 to 32°. The
+       loop at the pass gate is the product of both loops, and a probe there
+       reads 63° while the response to VREF rings.
+     - Blocks phase_margin at no load with 100 pF
+     - The OTA (C_A 8.9 pF) crosses over at 20 to 31 kHz, below that pole.
+       The stability bench breaks the loop at the pass gate and at VA, and
+       the worse of the two is the figure.
+     - phase_margin in every case, both probes (stability.sp). The OTA's
+       crossover (ota.sp).
+     - Yes
+   * - 27
+     - Slow loop against load. The gain from VD to VOUT is G_p/g_f, and
+       g_f's bias grows twentyfold from no load to 0.1 mA, so at the 1 mA
+       trim load the slow loop is 8 to 20 times slower (10 to 27 us). 16 us
+       of SETTLE then leaves 20 to 47% of a 20 mV trial unsettled.
+     - Blocks trim_after
+     - None needed. The translator and its replica were removed with the
+       nested loops (row 34), so the case no longer arises. SETTLE is set
+       from the slow loop's time constant at 1 mA.
+     - slowloop at 1 mA (slowloop.sp). trim_after (trim.py). trim_step_min
+       (trimrange.sp).
+     - Yes
+   * - 28
+     - Low-power mode, 1 mA and 50 pF. The output stage runs on a quarter of
+       I_REF and the sense copy adds little at 1 mA, so with K_P unchanged
+       the margin is about 42° before the C_f input's pole.
+     - Blocks phase_margin in low-power mode
+     - The plan first halved C_f in low-power mode. Row 30 replaced that
+       fix.
+     - phase_margin in low-power mode at 1 mA with 0 pF of SRAM
+       (stability.sp)
+     - Yes
+   * - 29
+     - The OTA's DC window. The OTA sets VOUT only while the gap between
+       g_f's null and the OTA's own setpoint is within I_pull/g_f. In
+       low-power mode the pull falls with I_REF and the window is 2 mV. With
+       both amplifiers' offsets in the gap (near 8 mV sigma at VOUT), 30% of
+       samples fall outside, and load regulation reaches 10.2 mV.
+     - Blocks trim_after_lp, risks load_regulation
+     - None needed. The follower was removed with the nested loops
+       (row 34), which leave no DC window.
+     - trim_after_lp (trim.py). load_regulation (loadreg.sp).
+     - Yes
+   * - 30
+     - Low-power mode with C_f halved (row 28). The pairs' bias does not
+       follow MODE, so K_I stays at 5e7/s, and K_P 1.1 leaves 32.8 to 38.2°
+       at no load with 150 pF and 28 to 32° at 0.1 mA.
+     - Blocks phase_margin in low-power mode at no load
+     - C_f and K_I are the same in both modes. The sense copy and the clamps
+       of its branches do not depend on MODE, so at load the copy carries a
+       larger share of the gate path's bias in low-power mode.
+     - phase_margin in low-power mode at every load and SRAM load
+       (stability.sp)
+     - Yes
+   * - 31
+     - A bias copied from the translator equals the pass current only while
+       the follower carries no DC error. In weak inversion it is scaled by
+       (1+x)/(1-x), with x the share of the DC window in use. At x = 0.5 K_I
+       at no load triples (37 to 43° at 150 pF), and at x = -0.5 the
+       slow-hot droop is 166 to 175 mV.
+     - Blocks droop and phase_margin for about 2% of samples
+     - Every bias that must follow the load comes from the sense copy, and
+       the nested loops (row 34) leave no DC window.
+     - droop (droop.sp). phase_margin (stability.sp).
+     - Yes
+   * - 32
+     - At no load the follower's window in current (10 to 160 nA) is
+       smaller than the summing circuit's offset current (about 133 nA sigma
+       for 10 uA sources of 40 um²), so VOUT moves 18 to 21 mV between no
+       load and 10 mA, against 8 mV of load regulation.
+     - Blocks load_regulation
+     - Nested loops (row 34). The tails' floor must exceed four sigma of the
+       summing circuit's offset current at no load. A start-up pull in the
+       buffer pulls VG down while VOUT is two thresholds below VIN, where
+       that offset could hold the regulator off.
+     - load_regulation (loadreg.sp). summing, the offset current at no load
+       beside the tails' floor per sample (summing.sp).
+     - Yes
+   * - 33
+     - During a step the follower's pairs saturate and VOUT heads for g_f's
+       null, so the standing error is the window plus the offset gap. The
+       loop model gave 56 mV of it, and 131 to 146 mV of droop at the
+       slow-hot crossing with a gap of 3 to 4 sigma.
+     - Risks droop
+     - Nested loops (row 34). Before and during the step the fast loop
+       holds FBF on VA, which the OTA has already set, so there is no gap.
+     - droop at every corner (droop.sp)
+     - Yes
+   * - 34
+     - The architecture. Rows 17, 24, 27, 29 and 31 to 33 all stem from the
+       follower, which copied the translator's VD onto VG while g_f
+       integrated on the same gate. That put two integrators on one node at
+       DC.
+     - Blocks droop, load_regulation and trim_after_lp
+     - Nested loops. The buffer's input pairs are g_f and compare FBF with
+       VA, C_f is the proportional path, and the OTA moves VA until FB
+       equals VREF. FBF is a tap of a fast, compensated rhigh divider,
+       because the rppd tap string makes FB lag VOUT by hundreds of ns (see
+       the failure note "FB lags VOUT by hundreds of nanoseconds").
+     - droop, phase_margin with both probes, load_regulation and startup.
+       divider_lag, FB and FBF behind a VOUT edge (divider_lag.sp).
+     - Yes
+   * - 35
+     - Gate path at light load. A linear sense copy sized for 10 mA gives
+       the output pair 29 uA at 0.1 mA and 72 uA at 1 mA, while the pass gm
+       falls only to 1.9 and 9.8 mS there. At 1 mA with 50 pF the loop still
+       crosses near 69 MHz, and a delay of 3 to 4 ns there leaves 36 to 45°.
+       With the delay following the pair's current, the slow-hot droop is
+       151 to 172 mV.
+     - Blocks droop, and phase_margin at 1 mA
+     - A second branch of the copy at four times the ratio, clamped at
+       16 uA, gives the summing mirror its range from 0.1 mA up. The
+       loop-design script takes the gate-path delay as a function of load,
+       with targets of 6 and 2.5 ns at 0.1 and 1 mA.
+     - droop (droop.sp). phase_margin at 0.1 and 1 mA (stability.sp). The
+       loop-design script (``make loop``).
+     - Yes. No bench prints the gate-path delay itself.
+   * - 36
+     - Both input pairs conduct near 0.6 V at most corners (34 mV on the
+       NMOS tail node at the slow corner, 0 °C), so g_f is 83 to 116 uS for
+       one sizing rather than the PMOS pair's 57 uS. Sized on the PMOS pair
+       alone, K_I reaches 7.3e7 to 1.0e8/s, and the margin at 0.1 mA with
+       150 pF falls to 40 to 45°.
+     - Risks phase_margin and droop
+     - K_I is sized at the slow-hot crossing and checked at the fast-cold
+       one with both pairs conducting.
+     - The loop-design script at every corner and crossing (``make loop``).
+       phase_margin (stability.sp).
+     - Yes
+   * - 37
+     - Start-up. If VA is released once the bias has started, the gate takes
+       0.85 to 1.6 us to come down from VIN while the OTA winds up at about
+       0.17 V/us. In a behavioural model VOUT peaks at 1.53 to 1.70 V and,
+       at no load with 150 pF, last leaves the 2% band at 20 to 34 us.
+     - Blocks startup at no load with 100 pF
+     - The OTA holds VA at VREF until FB arrives, with a timeout, and has no
+       slew aid. The buffer's start-up pull brings VG down while VOUT is two
+       thresholds below VIN.
+     - startup in both modes at no load with 0 and 100 pF and at 1 mA, with
+       the overshoot printed (startup.sp). ota prints the hold's release and
+       timeout (ota.sp).
+     - Yes
+   * - 38
+     - The copy's added bias lands on the gate's integrator. At 10 mA each
+       half of the summing circuit carries about 125 uA more, and each
+       microampere of net current moves VOUT by 20 mV per pF of C_M until
+       the OTA removes it (3.5 us). A 1% mismatch leaves about 25 mV after
+       the step at 1 pF, and a lag between the halves adds about 14 mV of
+       droop per 1.25 uA/pF.
+     - Risks droop and load_regulation
+     - One mirror chain adds the copy's current to both top nodes and takes
+       half back at the bottom one mirror earlier, which cuts the lag. The
+       net current on the integrating node at 10 mA must stay within a
+       quarter of the clamped tail.
+     - summing, the net current on the integrating node at 10 mA per sample
+       (summing.sp). droop (droop.sp).
+     - Yes
+   * - M1
+     - The first circuit's start-up bench compared with ``>`` inside a
+       ``let``, which ngspice reads as output redirection. Its start-up
+       times of 24.5 to 130 us measured nothing.
+     - Voided startup
+     - The settling measurement compares with ``gt`` and is tested on
+       waveforms with a known answer.
+     - Settling tests (tests/test_deck_measurements.py)
+     - Yes
+   * - M2
+     - The class-AB loop bench had the wrong sign on the current-injection
+       term of Tian's method. On the schematic it read 85.4° where the loop
+       had about 56°.
+     - Voided classab_phase_margin
+     - Sign corrected. The bench uses the same Tian measurement as the
+       stability bench, which is tested on a loop with a known margin.
+     - Tian tests, one of which replays the old expression
+       (tests/test_deck_measurements.py)
+     - Yes
