@@ -18,8 +18,10 @@ import numpy as np
 # The output stage's pole acts on both paths and the C_f input's pole on the proportional path alone, and
 # together they make up the gate-path delay at that current. Between keys the poles are interpolated
 # log-log, and beyond the end keys the end value is held.
-CELL_SET = "plan targets"
+CELL_SET = "cell sizes, OTA bench, gate path from plan targets"
 PLAN = "plan target"
+CELL = "cells/ramrail_buffer.sp"
+OTA = "ota bench, mean of 30 samples"
 GATE_FAST = {1e-4: (4.16e-9, 1.84e-9), 1e-3: (1.73e-9, 0.77e-9), 1e-2: (0.49e-9, 0.21e-9)}
 GATE_LOW_POWER = {1e-3: (1.23e-9, 0.77e-9)}
 GATE_FAST_SOURCE = (PLAN + ": 6, 2.5 and 0.7 ns at 0.1, 1 and 10 mA, of which the C_f input takes "
@@ -27,57 +29,57 @@ GATE_FAST_SOURCE = (PLAN + ": 6, 2.5 and 0.7 ns at 0.1, 1 and 10 mA, of which th
 GATE_LOW_POWER_SOURCE = PLAN + ": 2 ns at 1 mA, held at lighter loads, C_f input as in fast mode"
 CELL_FIGURES = {
     "tt": {
-        "c_f": (2.2e-12, PLAN + ": K_P 2.2 with C_M 1 pF"),
-        "c_m": (1.0e-12, PLAN),
-        "g_f": (124e-6, PLAN + ": K_I 5e7/s at slow-hot, pairs in weak inversion scaled by 1/T"),
+        "c_f": (1.1e-12, CELL + ": XCF, 27 um square MIM"),
+        "c_m": (0.8e-12, CELL + ": XCMP and XCMN, 0.4 pF each"),
+        "g_f": (5.9e-05, CELL + ": both pairs in weak inversion at the 2 uA clamp, I/(2 n UT) each"),
         "gate_fast": (GATE_FAST, GATE_FAST_SOURCE),
         "gate_low_power": (GATE_LOW_POWER, GATE_LOW_POWER_SOURCE),
-        "divider_lag": (3e-9, PLAN + ": FB follows VOUT within a few ns"),
-        "c_a": (10e-12, PLAN),
-        "gm_ota": (2.20e-6, PLAN + ": slow loop at 35 kHz at tt, scaled by 1/T"),
+        "divider_lag": (3e-9, PLAN + ": FBF, the fast divider tap, follows VOUT within a few ns"),
+        "c_a": (8.9e-12, "cells/ramrail_ota.sp: 77 um square MIM"),
+        "gm_ota": (1.52e-06, OTA),
     },
     "slow": {
-        "c_f": (2.2e-12, PLAN + ": K_P 2.2 with C_M 1 pF"),
-        "c_m": (1.0e-12, PLAN),
-        "g_f": (137e-6, PLAN + ": K_I 5e7/s at slow-hot, pairs in weak inversion scaled by 1/T"),
+        "c_f": (1.1e-12, CELL + ": XCF, 27 um square MIM"),
+        "c_m": (0.8e-12, CELL + ": XCMP and XCMN, 0.4 pF each"),
+        "g_f": (3.3e-05, CELL + ": PMOS pair alone at the 2 uA clamp, the NMOS tail has no headroom at 1.75 V and 0 C"),
         "gate_fast": (GATE_FAST, GATE_FAST_SOURCE),
         "gate_low_power": (GATE_LOW_POWER, GATE_LOW_POWER_SOURCE),
-        "divider_lag": (3e-9, PLAN + ": FB follows VOUT within a few ns"),
-        "c_a": (10e-12, PLAN),
-        "gm_ota": (2.42e-6, PLAN + ": slow loop at 35 kHz at tt, scaled by 1/T"),
+        "divider_lag": (3e-9, PLAN + ": FBF, the fast divider tap, follows VOUT within a few ns"),
+        "c_a": (8.9e-12, "cells/ramrail_ota.sp: 77 um square MIM"),
+        "gm_ota": (1.4e-06, OTA),
     },
     "fast": {
-        "c_f": (2.2e-12, PLAN + ": K_P 2.2 with C_M 1 pF"),
-        "c_m": (1.0e-12, PLAN),
-        "g_f": (100e-6, PLAN + ": K_I 5e7/s at slow-hot, pairs in weak inversion scaled by 1/T"),
+        "c_f": (1.1e-12, CELL + ": XCF, 27 um square MIM"),
+        "c_m": (0.8e-12, CELL + ": XCMP and XCMN, 0.4 pF each"),
+        "g_f": (4.8e-05, CELL + ": both pairs in weak inversion at the 2 uA clamp, I/(2 n UT) each at 100 C"),
         "gate_fast": (GATE_FAST, GATE_FAST_SOURCE),
         "gate_low_power": (GATE_LOW_POWER, GATE_LOW_POWER_SOURCE),
-        "divider_lag": (3e-9, PLAN + ": FB follows VOUT within a few ns"),
-        "c_a": (10e-12, PLAN),
-        "gm_ota": (1.77e-6, PLAN + ": slow loop at 35 kHz at tt, scaled by 1/T"),
+        "divider_lag": (3e-9, PLAN + ": FBF, the fast divider tap, follows VOUT within a few ns"),
+        "c_a": (8.9e-12, "cells/ramrail_ota.sp: 77 um square MIM"),
+        "gm_ota": (1.61e-06, OTA),
     },
     "slow_hot": {
-        "c_f": (2.2e-12, PLAN + ": K_P 2.2 with C_M 1 pF"),
-        "c_m": (1.0e-12, PLAN),
-        "g_f": (100e-6, PLAN + ": K_I 5e7/s at slow-hot, pairs in weak inversion scaled by 1/T"),
+        "c_f": (1.1e-12, CELL + ": XCF, 27 um square MIM"),
+        "c_m": (0.8e-12, CELL + ": XCMP and XCMN, 0.4 pF each"),
+        "g_f": (3.8e-05, CELL + ": PMOS pair alone at 1.75 V, weak inversion at 100 C"),
         "gate_fast": (GATE_FAST, GATE_FAST_SOURCE),
         "gate_low_power": (GATE_LOW_POWER, GATE_LOW_POWER_SOURCE),
-        "divider_lag": (3e-9, PLAN + ": FB follows VOUT within a few ns"),
-        "c_a": (10e-12, PLAN),
-        "gm_ota": (1.77e-6, PLAN + ": slow loop at 35 kHz at tt, scaled by 1/T"),
+        "divider_lag": (3e-9, PLAN + ": FBF, the fast divider tap, follows VOUT within a few ns"),
+        "c_a": (8.9e-12, "cells/ramrail_ota.sp: 77 um square MIM"),
+        "gm_ota": (1.56e-06, OTA),
     },
     "fast_cold": {
-        "c_f": (2.2e-12, PLAN + ": K_P 2.2 with C_M 1 pF"),
-        "c_m": (1.0e-12, PLAN),
-        "g_f": (137e-6, PLAN + ": K_I 5e7/s at slow-hot, pairs in weak inversion scaled by 1/T"),
+        "c_f": (1.1e-12, CELL + ": XCF, 27 um square MIM"),
+        "c_m": (0.8e-12, CELL + ": XCMP and XCMN, 0.4 pF each"),
+        "g_f": (6.5e-05, CELL + ": both pairs in weak inversion at the 2 uA clamp at 0 C"),
         "gate_fast": (GATE_FAST, GATE_FAST_SOURCE),
         "gate_low_power": (GATE_LOW_POWER, GATE_LOW_POWER_SOURCE),
-        "divider_lag": (3e-9, PLAN + ": FB follows VOUT within a few ns"),
-        "c_a": (10e-12, PLAN),
-        "gm_ota": (2.42e-6, PLAN + ": slow loop at 35 kHz at tt, scaled by 1/T"),
+        "divider_lag": (3e-9, PLAN + ": FBF, the fast divider tap, follows VOUT within a few ns"),
+        "c_a": (8.9e-12, "cells/ramrail_ota.sp: 77 um square MIM"),
+        "gm_ota": (1.43e-06, OTA),
     },
 }
-KI_FLOOR = (0.05, PLAN + ": K_I floor at most 5% of its clamped value")
+KI_FLOOR = (0.05, CELL + ": XMTF, 0.1 uA against the 2 uA clamp")
 
 # KIT AND CORNERS
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
