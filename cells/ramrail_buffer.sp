@@ -28,7 +28,7 @@ XMPBN NB IB VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u 
 XMNB NB NB VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; NMOS unit at 2 uA, 0.4 uA/um at L 1u, tt table
 XMPR IREF IREF VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; unit at I_REF
 XMPRN NREF IREF VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; I_REF into the reference diode
-XMNREF NREF NREF VSS VSS sg13_hv_nmos w=6u l=3u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; 0.5 to 3.3 uA/um from no load to 10 mA, long so that XL and XR keep 0.15 V at no load, tt table
+XMNREF NREF NREF VSS VSS sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 0.5 to 3.3 uA/um from no load to 10 mA, long so that XL and XR keep 0.15 V at no load, tt table
 XMPF IBF IBF VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; unit at 2 uA in both modes
 XMPFN NF IBF VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; one unit
 XMNF NF NF VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; NMOS unit at 2 uA
@@ -116,7 +116,7 @@ XMSEN2 SENSE GN VSS VSS sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd
 XMSEL2 SENSE SENSE VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2 as=4.4p ad=3.8p ps=24.88u pd=20.76u  ; same VSG as XMSEN1 at quiescence
 XMSEL1 SELM SENSE VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2 as=4.4p ad=3.8p ps=24.88u pd=20.76u  ; mostly in triode, doubles the length of XMSEN1
 XMSEN1 ABS GP SELM VIN sg13_hv_pmos w=20u l=0.45u ng=2 as=4.4p ad=3.8p ps=24.88u pd=20.76u  ; output PMOS over k = 4
-XMSELD ABS ABS VSS VSS sg13_hv_nmos w=6u l=3u as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; matched to XMNREF, regulated to its current
+XMSELD ABS ABS VSS VSS sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; matched to XMNREF, regulated to its current
 
 * OUTPUT PAIR
 XMOP VG GP VIN VIN sg13_hv_pmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  ; 24 to 160 uA from no load to 10 mA, 0.3 to 2 uA/um, tt table
