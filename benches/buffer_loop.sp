@@ -1,106 +1,235 @@
-ramrail_buffer follower loop, phase margin and follower error over the gate range
-.option method=gear reltol=1e-4 rshunt=1e12
+ramrail_buffer as a follower on the pass array, phase margin and follower error over the gate range
+.param fast=1 level={vdd-0.03}
+.param full_load={fast ? 10m : 1m}
+.param vddd={vdd > 1.9 ? 1.32 : vdd < 1.78 ? 1.08 : 1.2}
 .csparam vin_run={vdd}
+.csparam full_load_run={full_load}
+.include cells/ramrail_bias.sp
+.include cells/ramrail_pass.sp
+.include cells/ramrail_levelshift.sp
+.option method=gear reltol=1e-4
 
-* SUPPLY AND CONTROLS
-VIN vin 0 {vdd}
-VDDD src_vddd 0 {vddd}
-RDDD src_vddd vddd 10
-VEN src_en 0 {vdd}
-REN src_en en_h 1k
-VMODE src_mode 0 {fast*vdd}
-RMODE src_mode mode_h 1k
-VA src_va 0 0.5
-RA src_va va 100k
+* SUPPLIES
+vvin vin_s 0 {vdd}
+rvin vin_s vin 0.1
+cvin vin 0 10n
+vvddd vddd_s 0 {vddd}
+rvddd vddd_s vddd 10
 
-* The translator cannot lift VD above the replica's floor point, so the top of the
-* gate range is reached by forcing VD through 1 kohm with VA at zero.
-VDF src_vd 0 {vdd}
-RDF src_vd vd 1g
+* CONTROLS AT VDDD
+ven en_s 0 {vddd}
+ren en_s en 1k
+vmode mode_s 0 {fast*vddd}
+rmode mode_s mode 1k
+xlsen vin vddd 0 en en_h en_l ramrail_levelshift
+xlsmode vin vddd 0 mode mode_h mode_l ramrail_levelshift
 
-* BIAS AND OTA BIAS INPUT
-XBIAS vin 0 vddd en_h mode_h ib_ota ib iref ibf enq_h ramrail_bias
-XOTAB ib_ota ib_ota vin vin sg13_hv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* BIAS
+xbias vin 0 vddd en_h mode_h ib_ota ib_buf iref_ab ib_fast enq_h ramrail_bias
+xota_load ib_ota ib_ota vin vin sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; the OTA's bias diode
 
-* DEVICE UNDER TEST
-* The 10 ohm return to 1.2 V stands in for the regulator holding VOUT.
-XB vin 0 va vd vg vout ib iref ibf enq_h ramrail_buffer
-XP vin 0 vg vout ramrail_pass
-RL vout vl 10
-VL vl 0 1.2
-IINJ 0 vg dc 0 ac 0
+* FOLLOWER
+* INP is the input and the pass gate returns to INN. VOUT is held at 1.2 V through
+* 10 ohm, with 1 uF so that C_f ends on a quiet rail and the regulator's proportional
+* path stays out of the follower's loop.
+vinput input_s 0 {level}
+rinput input_s inp 1k
+xdut vin 0 inp vg vout vgb sa ib_buf iref_ab ib_fast enq_h ab ab ramrail_buffer
+xpass vin 0 vg vout sa ramrail_pass
+rhold vout hold 10
+vhold hold 0 1.2
+chold vout 0 1u
+
+* PROBE
+* The probe sits at the buffer output, ahead of both the pass gate and INN, so it also
+* breaks the sense copy's own loop. With a probe on INN alone that loop stays inside
+* the measured one, where at light load it can be unstable on its own, and a margin
+* read from the crossover then says nothing about stability.
+vloop vg vgb dc 0 ac 0
+iloop 0 vgb dc 0 ac 0
+
+* OPERATING POINT
+* At the slow corner gmin and source stepping fail from any start but a near one, and
+* so does Newton from the solution of a nearby level, while it converges at once from
+* the end of a short power-up transient. Each level's operating point therefore starts
+* from such a transient at that level, carried over in the carry parameters. VGB is
+* left out, because a node set on both ends of a voltage source makes the matrix
+* singular. HQ and TQ, the clamp nodes of the copy's branches, must be among them, or
+* Newton fails where a clamp takes over.
+.nodeset v(vin)={vdd} v(vddd)={vddd} v(en)={vddd} v(mode)={fast*vddd}
+.nodeset v(en_h)={vdd} v(en_l)=0 v(mode_h)={fast*vdd} v(mode_l)={(1-fast)*vdd} v(enq_h)={vdd}
+.nodeset v(xlsen.inb)=0 v(xlsen.na)=0 v(xlsen.nb)={vdd} v(xlsen.xa)={vdd} v(xlsen.xb)=0
+.nodeset v(xlsmode.inb)={(1-fast)*vddd} v(xlsmode.na)={(1-fast)*vdd} v(xlsmode.nb)={fast*vdd}
+.nodeset v(xlsmode.xa)={fast*vdd} v(xlsmode.xb)={(1-fast)*vdd}
+.nodeset v(xbias.x)=0 v(xbias.pres)={vdd} v(xbias.enq_l)=0 v(xbias.ne)=0
+.nodeset v(xbias.ng)=0.61 v(xbias.pg)={vdd-0.83} v(xbias.s)=0.027 v(xbias.sr)=0.053 v(xbias.rm)=0.026
+.nodeset v(xbias.sw1)={vdd-0.05} v(xbias.sw2)={vdd-0.10} v(xbias.sw3)={vdd-0.16} v(xbias.sw4)={vdd-0.23}
+.nodeset v(xbias.sw5)={vdd-0.30} v(xbias.sw6)={vdd-0.39} v(xbias.sw7)={vdd-0.51}
+.nodeset v(ib_ota)={vdd-1.03} v(ib_buf)={vdd-0.73} v(iref_ab)={vdd-0.76} v(ib_fast)={vdd-0.73}
+.param carry_inp={level} carry_vg={level} carry_vout=1.2 carry_sa=0.05 carry_ab=0.77
+.param carry_gp={vdd-0.69} carry_gn=0.64 carry_nref=0.76 carry_mira=0.54 carry_pa={vdd-0.11}
+.param carry_xl=0.17 carry_xr=0.18 carry_yl={vdd-0.1} carry_yr={vdd-0.1}
+.param carry_td={vdd-0.6} carry_tp={vdd} carry_tns={level-0.76} carry_hq=0 carry_tq=0
+.nodeset v(inp)={carry_inp} v(vg)={carry_vg} v(vout)={carry_vout} v(sa)={carry_sa} v(ab)={carry_ab}
+.nodeset v(xdut.gp)={carry_gp} v(xdut.gn)={carry_gn} v(xdut.nref)={carry_nref} v(xdut.mira)={carry_mira}
+.nodeset v(xdut.pa)={carry_pa} v(xdut.xl)={carry_xl} v(xdut.xr)={carry_xr} v(xdut.yl)={carry_yl}
+.nodeset v(xdut.yr)={carry_yr} v(xdut.td)={carry_td} v(xdut.tp)={carry_tp} v(xdut.tns)={carry_tns}
+.nodeset v(xdut.hq)={carry_hq} v(xdut.tq)={carry_tq}
 
 .control
-* Figures that outlive each point's plots are kept as variables.
-set pm_worst = 1000
-set vd_worst = 0
-set vd_low = 10
-set vd_high = 0
-set err_worst = 0
+set carried_nodes = ( inp vg vout sa ab xdut.gp xdut.gn xdut.nref xdut.mira xdut.pa )
+set carried_nodes = ( $carried_nodes xdut.xl xdut.xr xdut.yl xdut.yr xdut.td xdut.tp xdut.tns xdut.hq xdut.tq )
+set carried_params = ( carry_inp carry_vg carry_vout carry_sa carry_ab carry_gp carry_gn carry_nref carry_mira carry_pa )
+set carried_params = ( $carried_params carry_xl carry_xr carry_yl carry_yr carry_td carry_tp carry_tns carry_hq carry_tq )
 
-* A negative entry forces VD to VIN plus that value.
-foreach point 0 0.45 0.5 0.55 0.6 0.65 0.7 0.8 0.9 1.0 1.05 1.1 1.2 -0.3 -0.15 -0.03
-  let pointval = $point
-  if pointval lt 0
-    alter VA dc = 0
-    let vforce = vin_run + pointval
-    alter VDF dc = $&vforce
-    alter RDF = 1k
-  else
-    alter VA dc = $point
-    alter RDF = 1g
+set margins = ( )
+set errors = ( )
+set reached = ( )
+set unread = 0
+
+* GATE RANGE, TOP DOWN
+* A negative entry is an offset from VIN.
+foreach entry -0.03 -0.15 -0.3 1.4 1.3 1.25 1.2 1.15 1.1 1.05 1.0 0.95 0.9 0.8 0.7 0.65 0.6 0.55 0.5 0.45
+  let point_level = $entry
+  if point_level lt 0
+    let point_level = vin_run + $entry
   end
+  alterparam level = $&point_level
+
+  * SEED
+  reset
+  tran 50n 20u uic
+  let slot = 1
+  foreach carry_node $carried_nodes
+    set carry_param = $carried_params[$&slot]
+    let carry_value = v($carry_node)[length(time) - 1]
+    alterparam $carry_param = $&carry_value
+    let slot = slot + 1
+  end
+  destroy all
+  reset
+
+  * Without this, a level that finds no operating point would silently take one from
+  * a transient, so the failure is left to stop the run.
+  optran 1 1 1 0 10u 0
   op
-  let vdn = v(vd)
-  let errn = (v(vg) - v(vd))*1000
-  set vd_now = "$&vdn"
-  set err_now = "$&errn"
-  destroy $curplot
-
-  * VOLTAGE INJECTION
-  alter @v.xb.vpfb[acmag] = 1
-  alter IINJ acmag = 0
-  ac dec 20 1k 2g
-  let tv = -v(vg)/v(xb.fbi)
-  set pv = $curplot
-
-  * CURRENT INJECTION
-  alter @v.xb.vpfb[acmag] = 0
-  alter IINJ acmag = 1
-  ac dec 20 1k 2g
-  let iy = -i(v.xb.vpfb)
-  let ti = (1 - iy)/iy
-  let loop = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
-  let loopdb = db(loop)
-  let loopph = 180/pi*cph(loop)
-  meas ac fc when loopdb=0 fall=1
-  meas ac phc find loopph at=fc
-  let pm = 180 + phc
-  echo "point $point vd=$vd_now error_mv=$err_now fc=$&fc pm=$&pm"
-
-  * WORST OVER THE GATE RANGE
-  if $vd_now lt $vd_low
-    set vd_low = "$vd_now"
+  let point_valid = 0
+  let point_valid = (length(v(vg)) eq 1)
+  if point_valid eq 0
+    echo "Error: no operating point at the input level $&point_level V"
+    set unread = 1
+    break
   end
-  if $vd_now gt $vd_high
-    set vd_high = "$vd_now"
+
+  * LOAD OF THE POINT
+  * A level that asks the pass device for more than 1.2 times the mode's full load is
+  * outside the regulator's range. Its gate is reported, and its loop is not measured.
+  let point_error = (v(vg) - v(inp))*1000
+  let point_gate = v(vg)
+  let point_load = i(vhold)*1000
+  set point_error = "$&point_error"
+  set point_gate = "$&point_gate"
+  set point_load = "$&point_load"
+  if point_load gt 1200*full_load_run
+    echo "level $&point_level gate $point_gate load_ma $point_load beyond full load, not measured"
+    destroy all
+    continue
   end
-  if $vd_now ge 0.44
-    if pm lt $pm_worst
-      set pm_worst = "$&pm"
-      set vd_worst = "$vd_now"
+  set errors = ( $errors $point_error )
+  set reached = ( $reached $point_gate )
+
+  * LOOP BELOW 0 DB
+  * The shared include stops the run where a loop never reaches 0 dB, which near the top
+  * rail the follower may not. Such a loop needs no margin, so it is found first with
+  * the include's own ratios and left out.
+  alter @vloop[acmag] = 1
+  alter @iloop[acmag] = 0
+  ac dec 20 1k 5g
+  let check_tv = -v(vgb)/v(vg)
+  set check_plot = $curplot
+  alter @vloop[acmag] = 0
+  alter @iloop[acmag] = 1
+  ac dec 20 1k 5g
+  alter @iloop[acmag] = 0
+  let check_iy = -i(vloop)
+  let check_ti = (1 - check_iy)/check_iy
+  let check_tv = {$check_plot}.check_tv
+  let check_peak = vecmax(db((check_tv*check_ti - 1)/(check_tv + check_ti + 2)))
+  if check_peak le 0
+    echo "level $&point_level gate $point_gate load_ma $point_load error_mv $point_error loop below 0 dB, at most $&check_peak dB"
+    destroy all
+    continue
+  end
+
+  set loop_sweep = ( dec 20 1k 5g )
+  set loop_probe = vloop
+  set loop_inject = iloop
+  set loop_input = vg
+  set loop_driven = vgb
+  .include benches/inc/tian.inc
+
+  * EVERY CROSSOVER
+  * The loop gain can rise above 0 dB again after its first crossover, once its phase
+  * has turned past -360 deg, and the last crossover alone then reads a large negative
+  * margin. Each crossover is read against the nearest odd multiple of 180 deg instead,
+  * and the loop counts as unstable where its phase passes such a multiple above 0 dB,
+  * or where it is positive feedback above 0 dB at the bottom of the sweep.
+  set point_margin = nan
+  if $loop_pm_deg eq $loop_pm_deg
+    let span = length(loop_db) - 1
+    let gain_low = loop_db[0,span-1]
+    let gain_high = loop_db[1,span]
+    let phase_low = loop_phase[0,span-1]
+    let phase_high = loop_phase[1,span]
+    let crossing = (gain_low gt 0) ne (gain_high gt 0)
+    let share = gain_low/(gain_low - gain_high + (gain_low eq gain_high))
+    let phase_cross = phase_low + share*(phase_high - phase_low)
+    let distance = abs(phase_cross + 180 - 360*floor((phase_cross + 180)/360 + 0.5))
+    let closest = vecmin(crossing*distance + (1 - crossing)*1000)
+    let turn_low = floor((phase_low + 180)/360)
+    let turn_high = floor((phase_high + 180)/360)
+    let turn_phase = 360*(turn_low + (turn_high gt turn_low)) - 180
+    let turn_share = (turn_phase - phase_low)/(phase_high - phase_low + (phase_high eq phase_low))
+    let turn_gain = gain_low + turn_share*(gain_high - gain_low)
+    let turns = span*mean((turn_high - turn_low)*(turn_gain gt 0))
+    let positive_start = (loop_phase[0] lt -135) and (loop_db[0] gt 0)
+    let point_margin = closest
+    if (turns ne 0) or positive_start
+      let point_margin = -closest
     end
-    if abs($err_now) gt abs($err_worst)
-      set err_worst = "$err_now"
-    end
+    set point_margin = "$&point_margin"
   end
-  destroy $pv $curplot
+  set margins = ( $margins $point_margin )
+  echo "level $&point_level gate $point_gate load_ma $point_load error_mv $point_error crossover_hz $loop_fc_hz margin_deg $point_margin"
+  destroy all
 end
 
-echo "pm_deg = $pm_worst"
-echo "pm_worst_vd = $vd_worst"
-echo "follow_error_mv = $err_worst"
-echo "vd_lowest = $vd_low"
-echo "vd_highest = $vd_high"
+* WORST OVER THE RANGE
+if $unread eq 0
+  set worst_values = ( $margins )
+  .include benches/inc/worst.inc
+  set figure_name = pm_deg
+  let figure_value = $worst_low
+  .include benches/inc/figure.inc
+
+  set worst_values = ( $errors )
+  .include benches/inc/worst.inc
+  let error_extreme = $worst_high
+  if abs($worst_low) gt abs($worst_high)
+    let error_extreme = $worst_low
+  end
+  set figure_name = follow_error_mv
+  let figure_value = error_extreme
+  .include benches/inc/figure.inc
+
+  set worst_values = ( $reached )
+  .include benches/inc/worst.inc
+  set figure_name = gate_lowest_v
+  let figure_value = $worst_low
+  .include benches/inc/figure.inc
+  set figure_name = gate_highest_v
+  let figure_value = $worst_high
+  .include benches/inc/figure.inc
+end
 .endc
 .end

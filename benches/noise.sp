@@ -2,29 +2,42 @@ ramrail output noise, fast mode at 10 mA
 .param powered=1 t_vin=1u vin_run={vdd} vddd_run={vddd} t_en=2u t_mode=1 mode_after=1 fast=1 code=16 csram=0
 .include benches/inc/harness.inc
 .include cells/ramrail_ldo.sp
-* Integration and optran step: the settings that converged at every corner
-* (failure note "Operating point lands in the off state or in another state").
 .option method=trap reltol=1e-4 rshunt=1e12
 
-xdut vin 0 vout vddd ref vtrim en mode c0 c1 c2 c3 c4 strobe cmp ramrail_ldo
+* EN reaches the macro through 2 us of RC, so that the transient operating point enables
+* the regulator after its supplies have ramped. With EN ramping together with VIN and
+* VDDD, the rail stayed near 60 mV at 10 mA.
+xdut vin 0 vout vddd ref vtrim en_late mode c0 c1 c2 c3 c4 strobe cmp ramrail_ldo
+renlate en en_late 200k
+cenlate en_late 0 10p
 vctl ctl 0 10m
 xload vout 0 ctl sram_sink
 
-* The reference comes through a noiseless 1 kohm in the harness, so the figure is
-* the regulator's own noise. The running state is seeded as in the stability bench.
-.nodeset v(vout)=1.2 v(xdut.xcore.fb)=0.6 v(xdut.xcore.xbias.ng)=0.61
-.nodeset v(xdut.xcore.xbias.x)=0 v(xdut.xcore.xbias.s)=0
-.nodeset v(xdut.xcore.va)=0.45 v(xdut.xcore.vd)=1.33 v(xdut.vg)=1.33 v(xdut.xcore.mir)=0.58
-.nodeset v(xdut.xcore.xota.naid)=0 v(xdut.xcore.xota.nbid)=0
-.nodeset v(xdut.xcore.xota.tapg)={vin_run} v(xdut.xcore.xota.ntap)=0 v(xdut.xcore.xota.pup)={vin_run}
-
 .control
-* The operating point comes from a transient from power-up, as in the stability bench.
-optran 0 0 0 50n 200u 5u
-alter vref acmag = 1
-noise v(vout) vref dec 20 100 100k
-setplot noise2
-let vn = onoise_total*1e6
-echo "vn_uvrms = $&vn"
+* OPERATING POINT
+* gmin and source stepping do not converge with both loops closed, so the state comes from
+* 40 us of transient from power-up, and the noise analysis repeats that transient.
+optran 0 0 0 20n 40u 1u
+op
+let settled = (v(vout) gt 1.17) and (v(vout) lt 1.23) and (abs(v(xdut.xcore.fb) - 0.6) lt 5m)
+let settled = settled and (v(xdut.xcore.ib_ota) lt v(vin) - 0.3) and (v(xdut.xcore.ib_buf) lt v(vin) - 0.3)
+let settled = settled and (v(xdut.xcore.iref_ab) lt v(vin) - 0.3)
+let state_vout = v(vout)
+let state_fb = v(xdut.xcore.fb)
+echo "state vout=$&state_vout fb=$&state_fb"
+
+* NOISE
+* The reference reaches the regulator through a noiseless 1 kohm, so the figure is the
+* regulator's own noise.
+if settled
+  alter vref acmag = 1
+  noise v(vout) vref dec 20 100 100k
+  setplot noise2
+  set figure_name = vn_uvrms
+  let figure_value = onoise_total*1e6
+  .include benches/inc/figure.inc
+else
+  echo "Error: the operating point is not the settled, regulating state"
+end
 .endc
 .end

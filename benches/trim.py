@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 VVP = ROOT / "build" / "rtl" / "ramrail_trim.vvp"
+RTL = ROOT / "rtl" / "ramrail_trim.sv"
 HARNESS = ROOT / "benches" / "inc" / "harness.inc"
 DIGITAL = ROOT / "benches" / "trim_digital.inc"
 TOP = ROOT / "cells" / "ramrail_ldo.sp"
@@ -31,14 +32,16 @@ HARNESS_DROPPED = ("vcode", "bc0", "bc1", "bc2", "bc3", "bc4", "rc0", "rc1", "rc
 T_RESET = 1.5
 T_LOAD = 2.0
 T_ENABLE = 5.0
-T_TRIM = 100.0
-SEARCH_CYCLES = 93  # two synchroniser cycles, one start cycle, five bits of 18 cycles
-SEARCH_STOP = T_TRIM + SEARCH_CYCLES + 1.5
-T_MODE = 120.0
-HOLD_STOP = 170.0
+SETTLED = 45.0  # from enable until VOUT has settled to 0.5 mV at every corner
 WINDOW = 4.0
+CLOCK_PHASE = 0.5  # the clock's first rising edge in each microsecond
+SYNC_CYCLES = 2  # trim and load pass two flip-flops
+START_CYCLES = 1
+DECIDE_CYCLES = 2  # strobe, then keep or clear the bit
+BITS = 5
 CLOCK_LEAD = 5  # cycles of clock before the search
 HOLD_CLOCKS = 10  # cycles of clock from the start of the hold run, enough to load the code
+SETTLE_PARAMETER = re.compile(r"parameter\s+int\s+SETTLE\s*=\s*(\d+)\s*[,;)/]")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LOG_ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|mismatched|no such vector|"
@@ -163,6 +166,32 @@ def error_mv(vout):
     return abs(vout - TARGET_V) * 1000
 
 
+def settle_cycles(text):
+    """SETTLE of the trim RTL, the cycles that the search waits after each change of the code."""
+    found = SETTLE_PARAMETER.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"the RTL sets SETTLE {len(found)} times, not once")
+    if int(found[0]) < 1:
+        raise ValueError(f"SETTLE is {found[0]}, so the search would not wait")
+    return int(found[0])
+
+
+def timing(settle):
+    """Times of both runs in us for a search that waits settle cycles a bit.
+
+    The search starts at enable, or later if its first strobe would come before VOUT has
+    settled. The code stays at the reset code until that strobe, so the error before trim
+    is read just before it, clear of its kickback.
+    """
+    first_strobe = CLOCK_PHASE + SYNC_CYCLES + START_CYCLES + settle - 1
+    trim = max(T_ENABLE, T_ENABLE + SETTLED - first_strobe, CLOCK_LEAD - CLOCK_PHASE)
+    cycles = SYNC_CYCLES + START_CYCLES + BITS * (settle + DECIDE_CYCLES)
+    strobe = trim + first_strobe
+    mode = T_ENABLE + SETTLED
+    return {"trim": trim, "reset_from": strobe - 0.5 - WINDOW, "reset_to": strobe - 0.5,
+            "search_stop": trim + cycles + 1.5, "mode": mode, "hold_stop": mode + settle}
+
+
 def analysis_temperatures(text):
     return [float(value) for value in re.findall(rf"Doing analysis at TEMP = ({NUMBER})", text)]
 
@@ -214,7 +243,7 @@ def settings():
 
 
 def prepare(folder):
-    for path in (VVP, HARNESS, DIGITAL, TOP):
+    for path in (VVP, RTL, HARNESS, DIGITAL, TOP):
         if not path.is_file():
             raise TrimError(f"{path} is missing" + (" (build the RTL with iverilog first)" if path == VVP else ""))
 
@@ -250,11 +279,11 @@ def code_levels(figures):
 
 
 # SESSIONS
-def search(folder, netlist):
-    parameters = dict(vin=SEARCH_VIN_V, vddd=SEARCH_VDDD_V, t_rst=T_RESET, t_en=T_ENABLE, t_load=1, t_trim=f"{T_TRIM}u",
-                      t_mode=1, mode_after=1, code_in=0, iload=LOAD_A, t_clk=T_TRIM - CLOCK_LEAD + 0.5, n_clk=0)
-    control = SEARCH_CONTROL.format(step=STEP, stop=SEARCH_STOP, before_from=T_TRIM - WINDOW, before_to=T_TRIM,
-                                    read=SEARCH_STOP - 0.5)
+def search(folder, netlist, times):
+    parameters = dict(vin=SEARCH_VIN_V, vddd=SEARCH_VDDD_V, t_rst=T_RESET, t_en=T_ENABLE, t_load=1, t_trim=f"{times['trim']}u",
+                      t_mode=1, mode_after=1, code_in=0, iload=LOAD_A, t_clk=times["trim"] - CLOCK_LEAD + CLOCK_PHASE, n_clk=0)
+    control = SEARCH_CONTROL.format(step=STEP, stop=times["search_stop"], before_from=times["reset_from"],
+                                    before_to=times["reset_to"], read=times["search_stop"] - 0.5)
     text = simulate(folder, "search", deck("ramrail trim search", netlist, parameters, SEARCH_TEMP_C, control))
     names = ["vout_reset", "vin_level", "vddd_level", "done_reset", "done_end", *(f"{name}_end" for name in CODE_BITS)]
     figures = read_figures(text, names)
@@ -264,12 +293,13 @@ def search(folder, netlist):
     return figures["vout_reset"], decode_code(code_levels(figures), SEARCH_VDDD_V)
 
 
-def hold(folder, netlist, code, corner):
+def hold(folder, netlist, code, corner, times):
     vin, vddd, temp = corner["SIGNOFF_VDD"], corner["SIGNOFF_VDDD"], corner["SIGNOFF_TEMP"]
+    mode, stop = times["mode"], times["hold_stop"]
     parameters = dict(vin=vin, vddd=vddd, t_rst=T_RESET, t_en=T_ENABLE, t_load=f"{T_LOAD}u", t_trim=1,
-                      t_mode=f"{T_MODE}u", mode_after=0, code_in=code, iload=LOAD_A, t_clk=0.5, n_clk=HOLD_CLOCKS)
-    control = HOLD_CONTROL.format(step=STEP, stop=HOLD_STOP, fast_from=T_MODE - WINDOW, fast_to=T_MODE,
-                                  lp_from=HOLD_STOP - WINDOW, lp_to=HOLD_STOP, read=HOLD_STOP - 0.5)
+                      t_mode=f"{mode}u", mode_after=0, code_in=code, iload=LOAD_A, t_clk=CLOCK_PHASE, n_clk=HOLD_CLOCKS)
+    control = HOLD_CONTROL.format(step=STEP, stop=stop, fast_from=mode - WINDOW, fast_to=mode,
+                                  lp_from=stop - WINDOW, lp_to=stop, read=stop - 0.5)
     text = simulate(folder, "hold", deck("ramrail trim hold", netlist, parameters, temp, control))
     names = ["vout_fast", "vout_low_power", "vin_level", "vddd_level", *(f"{name}_end" for name in CODE_BITS)]
     figures = read_figures(text, names)
@@ -285,8 +315,9 @@ def main():
     prepare(folder)
     netlist = NETLIST.format(header=corner["SIGNOFF_HEADER"], cells=corner["SIGNOFF_NETLIST"], top=TOP)
 
-    vout_before, code = search(folder, netlist)
-    vout_after, vout_after_lp = hold(folder, netlist, code, corner)
+    times = timing(settle_cycles(RTL.read_text()))
+    vout_before, code = search(folder, netlist, times)
+    vout_after, vout_after_lp = hold(folder, netlist, code, corner, times)
 
     print(f"error_before_mv = {error_mv(vout_before):.3f}")
     print(f"error_after_mv = {error_mv(vout_after):.3f}")

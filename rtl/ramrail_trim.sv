@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module ramrail_trim #(
-    parameter int SETTLE = 16  // cycles from a code change to the strobe
+    parameter int SETTLE = 35  // cycles from a code change to the strobe, at least five slow-loop time constants
 ) (
     input  logic       clk,
     input  logic       rst_n,

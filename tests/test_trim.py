@@ -116,3 +116,46 @@ def test_cosim_path_is_made_local():
     assert trim.cosim_include('sim_args=["$ROOT/build/rtl/ramrail_trim.vvp"]') == 'sim_args=["./ramrail_trim.vvp"]'
     with pytest.raises(ValueError):
         trim.cosim_include('sim_args=["ramrail_trim.vvp"]')
+
+
+# TIMING
+def test_settle_read_from_the_rtl():
+    assert trim.settle_cycles(trim.RTL.read_text()) >= 1
+    assert trim.settle_cycles("    parameter int SETTLE = 35  // cycles\n") == 35
+    assert trim.settle_cycles("module m #(parameter int SETTLE = 7) ();\n") == 7
+
+
+@pytest.mark.parametrize("text", ["", "parameter int SETTLE = x;\n", "parameter int SETTLE = 0;\n",
+                                  "parameter int SETTLE = 3;\nparameter int SETTLE = 4;\n"])
+def test_settle_missing_or_garbled_fails(text):
+    with pytest.raises(ValueError):
+        trim.settle_cycles(text)
+
+
+def test_timing_of_a_long_wait_starts_the_search_at_enable():
+    times = trim.timing(60)
+    assert times["trim"] == pytest.approx(trim.T_ENABLE)
+    assert times["search_stop"] == pytest.approx(times["trim"] + 2 + 1 + 5 * (60 + 2) + 1.5)
+    first_strobe = times["trim"] + 0.5 + 2 + 60
+    assert times["reset_to"] == pytest.approx(first_strobe - 0.5)
+    assert times["reset_to"] - times["reset_from"] == pytest.approx(trim.WINDOW)
+    assert times["mode"] == pytest.approx(trim.T_ENABLE + trim.SETTLED)
+    assert times["hold_stop"] == pytest.approx(times["mode"] + 60)
+
+
+@pytest.mark.parametrize("settle, cycles", [(16, 93), (35, 188)])
+def test_timing_of_a_short_wait_starts_the_search_later(settle, cycles):
+    times = trim.timing(settle)
+    first_strobe = times["trim"] + 0.5 + 2 + settle
+    assert first_strobe == pytest.approx(trim.T_ENABLE + trim.SETTLED)
+    assert times["search_stop"] == pytest.approx(times["trim"] + cycles + 1.5)
+    assert times["hold_stop"] == pytest.approx(times["mode"] + settle)
+
+
+@pytest.mark.parametrize("settle", [1, 16, 35, 60])
+def test_reset_code_is_read_settled_and_before_the_first_strobe(settle):
+    times = trim.timing(settle)
+    first_strobe = times["trim"] + 0.5 + 2 + settle
+    assert times["reset_from"] >= trim.T_ENABLE + trim.SETTLED - trim.WINDOW - 0.5
+    assert times["reset_to"] < first_strobe
+    assert times["trim"] - trim.CLOCK_LEAD + trim.CLOCK_PHASE >= 0

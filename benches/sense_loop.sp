@@ -1,0 +1,235 @@
+ramrail_buffer sense-copy loop, broken at SA with the follower holding the pass gate
+.param fast=1 level={vdd-0.03}
+.param vddd={vdd > 1.9 ? 1.32 : vdd < 1.78 ? 1.08 : 1.2}
+.csparam vin_run={vdd}
+.csparam fast_run={fast}
+.include cells/ramrail_bias.sp
+.include cells/ramrail_pass.sp
+.include cells/ramrail_levelshift.sp
+.option method=gear reltol=1e-4
+
+* SUPPLIES
+vvin vin_s 0 {vdd}
+rvin vin_s vin 0.1
+cvin vin 0 10n
+vvddd vddd_s 0 {vddd}
+rvddd vddd_s vddd 10
+
+* CONTROLS AT VDDD
+ven en_s 0 {vddd}
+ren en_s en 1k
+vmode mode_s 0 {fast*vddd}
+rmode mode_s mode 1k
+xlsen vin vddd 0 en en_h en_l ramrail_levelshift
+xlsmode vin vddd 0 mode mode_h mode_l ramrail_levelshift
+
+* BIAS
+xbias vin 0 vddd en_h mode_h ib_ota ib_buf iref_ab ib_fast enq_h ramrail_bias
+xota_load ib_ota ib_ota vin vin sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; the OTA's bias diode
+
+* FOLLOWER
+* The buffer follows INP with INN on the pass gate, so the follower holds the gate as
+* the regulator's loops would. VOUT is held at 1.2 V through 10 ohm, with 1 uF so that
+* C_f ends on a quiet rail.
+vinput input_s 0 {level}
+rinput input_s inp 1k
+xdut vin 0 inp vg vout vg sa ib_buf iref_ab ib_fast enq_h ab ab ramrail_buffer
+xpass vin 0 vg vout sap ramrail_pass
+rhold vout hold 10
+vhold hold 0 1.2
+chold vout 0 1u
+
+* PROBE
+* SAP is the drain of the pass array's sense copy and SA the buffer's sense input.
+vsense sa sap dc 0 ac 0
+isense 0 sap dc 0 ac 0
+
+* OPERATING POINT
+* At the slow corner gmin and source stepping fail from any start but a near one, and
+* so does Newton from the solution of a nearby level, while it converges at once from
+* the end of a short power-up transient. Each level's operating point therefore starts
+* from such a transient at that level, carried over in the carry parameters. SAP is
+* left out, because a node set on both ends of a voltage source makes the matrix
+* singular. HQ and TQ, the clamp nodes of the copy's branches, must be among them, or
+* Newton fails where a clamp takes over.
+.nodeset v(vin)={vdd} v(vddd)={vddd} v(en)={vddd} v(mode)={fast*vddd}
+.nodeset v(en_h)={vdd} v(en_l)=0 v(mode_h)={fast*vdd} v(mode_l)={(1-fast)*vdd} v(enq_h)={vdd}
+.nodeset v(xlsen.inb)=0 v(xlsen.na)=0 v(xlsen.nb)={vdd} v(xlsen.xa)={vdd} v(xlsen.xb)=0
+.nodeset v(xlsmode.inb)={(1-fast)*vddd} v(xlsmode.na)={(1-fast)*vdd} v(xlsmode.nb)={fast*vdd}
+.nodeset v(xlsmode.xa)={fast*vdd} v(xlsmode.xb)={(1-fast)*vdd}
+.nodeset v(xbias.x)=0 v(xbias.pres)={vdd} v(xbias.enq_l)=0 v(xbias.ne)=0
+.nodeset v(xbias.ng)=0.61 v(xbias.pg)={vdd-0.83} v(xbias.s)=0.027 v(xbias.sr)=0.053 v(xbias.rm)=0.026
+.nodeset v(xbias.sw1)={vdd-0.05} v(xbias.sw2)={vdd-0.10} v(xbias.sw3)={vdd-0.16} v(xbias.sw4)={vdd-0.23}
+.nodeset v(xbias.sw5)={vdd-0.30} v(xbias.sw6)={vdd-0.39} v(xbias.sw7)={vdd-0.51}
+.nodeset v(ib_ota)={vdd-1.03} v(ib_buf)={vdd-0.73} v(iref_ab)={vdd-0.76} v(ib_fast)={vdd-0.73}
+.param carry_inp={level} carry_vg={level} carry_vout=1.2 carry_sa=0.05 carry_ab=0.77
+.param carry_gp={vdd-0.69} carry_gn=0.64 carry_nref=0.76 carry_mira=0.54 carry_pa={vdd-0.11}
+.param carry_xl=0.17 carry_xr=0.18 carry_yl={vdd-0.1} carry_yr={vdd-0.1}
+.param carry_td={vdd-0.6} carry_tp={vdd} carry_tns={level-0.76} carry_hq=0 carry_tq=0
+.nodeset v(inp)={carry_inp} v(vg)={carry_vg} v(vout)={carry_vout} v(sa)={carry_sa} v(ab)={carry_ab}
+.nodeset v(xdut.gp)={carry_gp} v(xdut.gn)={carry_gn} v(xdut.nref)={carry_nref} v(xdut.mira)={carry_mira}
+.nodeset v(xdut.pa)={carry_pa} v(xdut.xl)={carry_xl} v(xdut.xr)={carry_xr} v(xdut.yl)={carry_yl}
+.nodeset v(xdut.yr)={carry_yr} v(xdut.td)={carry_td} v(xdut.tp)={carry_tp} v(xdut.tns)={carry_tns}
+.nodeset v(xdut.hq)={carry_hq} v(xdut.tq)={carry_tq}
+
+.control
+set carried_nodes = ( inp vg vout sa ab xdut.gp xdut.gn xdut.nref xdut.mira xdut.pa )
+set carried_nodes = ( $carried_nodes xdut.xl xdut.xr xdut.yl xdut.yr xdut.td xdut.tp xdut.tns xdut.hq xdut.tq )
+set carried_params = ( carry_inp carry_vg carry_vout carry_sa carry_ab carry_gp carry_gn carry_nref carry_mira carry_pa )
+set carried_params = ( $carried_params carry_xl carry_xr carry_yl carry_yr carry_td carry_tp carry_tns carry_hq carry_tq )
+
+* LOADS
+* The gate comes down by 0.05 V a step, and the loop is measured at the first step past
+* each of these pass currents: no load, 0.1 mA, 1 mA and, in fast mode, 10 mA.
+if fast_run eq 1
+  set targets = ( 5e-6 1e-4 1e-3 1e-2 )
+else
+  set targets = ( 5e-6 1e-4 1e-3 )
+end
+set goal = 1
+set lows = ( )
+set peaks = ( )
+set margins = ( )
+set unread = 0
+let step_level = vin_run - 0.03
+foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+  if $step gt 1
+    let step_level = step_level - 0.05
+  end
+  alterparam level = $&step_level
+
+  * SEED
+  reset
+  tran 50n 20u uic
+  let slot = 1
+  foreach carry_node $carried_nodes
+    set carry_param = $carried_params[$&slot]
+    let carry_value = v($carry_node)[length(time) - 1]
+    alterparam $carry_param = $&carry_value
+    let slot = slot + 1
+  end
+  destroy all
+  reset
+
+  * Without this, a step that finds no operating point would silently take one from
+  * a transient, so the failure is left to stop the run.
+  optran 1 1 1 0 10u 0
+  op
+  let step_valid = 0
+  let step_valid = (length(v(vg)) eq 1)
+  if step_valid eq 0
+    echo "Error: no operating point at the input level $&step_level V"
+    set unread = 1
+    break
+  end
+  let step_load = i(vhold)
+  let step_gate = v(vg)
+  let step_copy = i(vsense)
+  let target_load = $targets[$goal]
+  if step_load lt target_load
+    destroy all
+    continue
+  end
+  let point_load = step_load*1000
+  let point_copy = -step_copy*1e6
+  set point_load = "$&point_load"
+  set point_copy = "$&point_copy"
+  set point_gate = "$&step_gate"
+
+  * LOOP GAIN
+  * Tian's method with the same ratios as the shared include, which stops the run where
+  * a loop never reaches 0 dB, the case this loop is meant to be in.
+  alter @vsense[acmag] = 1
+  alter @isense[acmag] = 0
+  ac dec 20 1k 5g
+  let loop_tv = -v(sap)/v(sa)
+  set sense_plot = $curplot
+  alter @vsense[acmag] = 0
+  alter @isense[acmag] = 1
+  ac dec 20 1k 5g
+  alter @isense[acmag] = 0
+  let loop_iy = -i(vsense)
+  let loop_ti = (1 - loop_iy)/loop_iy
+  let loop_tv = {$sense_plot}.loop_tv
+  let loop_gain = (loop_tv*loop_ti - 1)/(loop_tv + loop_ti + 2)
+  let loop_db = db(loop_gain)
+  let loop_phase = 180/pi*cph(loop_gain)
+  let loop_phase = loop_phase + 360*floor((90 - loop_phase[0])/360)
+  let point_low = loop_db[0]
+  let point_peak = vecmax(loop_db)
+  let point_peak_hz = vecmax(frequency*(loop_db ge point_peak))
+  set lows = ( $lows $&point_low )
+  set peaks = ( $peaks $&point_peak )
+
+  * EVERY CROSSOVER
+  * The loop gain can rise above 0 dB again after its first crossover, once its phase
+  * has turned past -360 deg, and the last crossover alone then reads a large negative
+  * margin. Each crossover is read against the nearest odd multiple of 180 deg instead,
+  * and the loop counts as unstable where its phase passes such a multiple above 0 dB,
+  * or where it is positive feedback above 0 dB at the bottom of the sweep.
+  let span = length(loop_db) - 1
+  let gain_low = loop_db[0,span-1]
+  let gain_high = loop_db[1,span]
+  let phase_low = loop_phase[0,span-1]
+  let phase_high = loop_phase[1,span]
+  let crossing = (gain_low gt 0) ne (gain_high gt 0)
+  let share = gain_low/(gain_low - gain_high + (gain_low eq gain_high))
+  let phase_cross = phase_low + share*(phase_high - phase_low)
+  let distance = abs(phase_cross + 180 - 360*floor((phase_cross + 180)/360 + 0.5))
+  let closest = vecmin(crossing*distance + (1 - crossing)*1000)
+  let turn_low = floor((phase_low + 180)/360)
+  let turn_high = floor((phase_high + 180)/360)
+  let turn_phase = 360*(turn_low + (turn_high gt turn_low)) - 180
+  let turn_share = (turn_phase - phase_low)/(phase_high - phase_low + (phase_high eq phase_low))
+  let turn_gain = gain_low + turn_share*(gain_high - gain_low)
+  let turns = span*mean((turn_high - turn_low)*(turn_gain gt 0))
+  let positive_start = (loop_phase[0] lt -135) and (loop_db[0] gt 0)
+  let point_margin = closest
+  if (turns ne 0) or positive_start
+    let point_margin = -closest
+  end
+  set point_margin = "none"
+  if closest lt 1000
+    set point_margin = "$&point_margin"
+    set margins = ( $margins $point_margin )
+  end
+  echo "load_ma $point_load gate $point_gate copy_ua $point_copy low_db $&point_low peak_db $&point_peak at_hz $&point_peak_hz margin_deg $point_margin"
+  destroy all
+
+  let following = $goal + 1
+  set goal = "$&following"
+  if $goal gt $#targets
+    break
+  end
+end
+if ($unread eq 0) and ($goal le $#targets)
+  echo "Error: the pass device never reached $targets[$goal] A"
+  set unread = 1
+end
+
+* FIGURES
+if $unread eq 0
+  set worst_values = ( $peaks )
+  .include benches/inc/worst.inc
+  set figure_name = sense_gain_db
+  let figure_value = $worst_high
+  .include benches/inc/figure.inc
+  set worst_values = ( $lows )
+  .include benches/inc/worst.inc
+  set figure_name = sense_low_db
+  let figure_value = $worst_high
+  .include benches/inc/figure.inc
+
+  * A loop that stays below 0 dB at every load has no crossover and needs no margin.
+  if $#margins gt 0
+    set worst_values = ( $margins )
+    .include benches/inc/worst.inc
+    set figure_name = sense_pm_deg
+    let figure_value = $worst_low
+    .include benches/inc/figure.inc
+  else
+    echo "the sense loop stays below 0 dB at every load, so it has no crossover"
+  end
+end
+.endc
+.end
