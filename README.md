@@ -51,7 +51,7 @@ Every figure comes from the schematic (the kit's models, junction areas and esti
 | mode_ratio, bias_startup | 3.6 to 4.4, ≤ 5 us | 3.94, 1.76 us | | bias |
 | startup, EN to 2 % | ≤ 20 us | 7.5 to 15.7 us for the normal starts; the start with the gate held at ground never settles (not met) | | startup |
 | ota_offset, sigma of 30 samples (OTA alone) | ≤ 3.75 mV | 1.53 mV | | ota |
-| noise, 100 Hz to 100 kHz at 10 mA (stretch) | ≤ 60 uVrms | NOISE | | noise |
+| noise, 100 Hz to 100 kHz at 10 mA (stretch), estimate from .noise | ≤ 60 uVrms | 800 (tt), 681 uVrms (fast); no operating point at slow | | noise |
 
 The slow loop crosses at 23 to 32 kHz with 75 to 84 deg of margin at the VA probe in every case of the stability bench, against 25 to 29 kHz from the model. Its time constant at 1 mA is 5.0 us at tt, 6.0 us at slow and 4.5 us at fast (slowloop bench, `signoff sim ... slowloop`), so the search waits SETTLE = 35 cycles of the 1 MHz clock, and the trim range bench holds each code for 35 us. The fast divider tap FBF follows a VOUT edge within 0.02 ns, while FB takes 250 ns to half of it and 680 ns to 90% (divider_lag at tt). At 10 mA the regulator draws about 1.0 mA of ground current beside the load, mostly in the sense copy's bias (droop bench at tt).
 
