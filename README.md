@@ -57,6 +57,8 @@ The slow loop crosses at 23 to 32 kHz with 75 to 84 deg of margin at the VA prob
 
 Untrimmed error. Over the 18 trim runs that started (the nominal run at tt and 17 mismatch samples at the three corners), VOUT before trim has a standard deviation of 1.8 mV about a mean 0.9 mV above 1.200 V and stays within 3.8 mV of it. The OTA's offset sigma is 1.53 mV at FB (3.1 mV at VOUT) from 30 samples of the ota bench at tt, and runs of that bench that split it gave 0.65 mV from its pair and 1.42 mV from its mirror. The buffer's input offset is absorbed by VA and does not reach VOUT. The divider's mismatch and the comparator's offset (1.10 mV sigma) move the trimmed error only. The six samples that the trim bench draws for the whole regulator are too few for a sigma of their own, so the split is given from the block benches.
 
+Two benches of the buffer run outside CI so far, with `signoff sim` from a configuration that lists them: sense_loop, the sense copy's own loop broken at SA, peaks at -5.0 dB in fast mode and -6.0 dB in low-power mode at tt with no crossover; summing gives the summing circuit's offset current at no load as 0.02 to 1.70 times the tails' floor and the net current at 10 mA as 0.12 to 1.60 times the clamped tail over the tt samples, against a quarter in both. Two of those samples lose the rail at no load, the same fault that stops slow sample 5 of the trim bench.
+
 signoff/pending lists every row that is not met, with its figure and reason, and every part not built yet; CI prints it. The crossings of the corners (slow and hot, fast and cold at 1.75 V, passives against transistors) are in doc/crossings.md, run by `make crossings` outside CI. The trim bench takes 3.5 core-minutes a run at tt. The stability bench's 24 cases took about 60 core-minutes in one `signoff sim` run. The whole CI run on a clean clone was not completed before this README was written, so its wall time is not recorded here.
 
 ![VOUT and step size against the trim code](doc/plots/trimrange.png)
