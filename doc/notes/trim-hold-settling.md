@@ -8,3 +8,6 @@ After the aids fade, VOUT settles with a slow tail of some tens of microseconds.
 
 ## Fix
 The search starts 95 us after enable and the fast-mode window of the hold run ends 115 us after enable.
+
+## Later
+With the nested loops VOUT settles within about 16 us of enable, so the search now starts 12.5 us after enable, waits SETTLE = 35 cycles a bit, and the hold run reads fast mode before 50 us and low-power mode before 85 us (benches/trim.py takes its times from SETTLE in the RTL).

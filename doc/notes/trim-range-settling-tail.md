@@ -11,3 +11,6 @@ The bench holds each code for 40 us and reads the last 4 us. A DC sweep of the c
 
 ## Status
 Open. trim_step_min still misses at slow by 0.035 mV on the first step, and stays pending. The tail belongs to the slow loop; which of its poles or zeros sets it has not been analysed yet. The trim search's 16 us wait sees the same tail.
+
+## Later
+The 60 us tail belonged to the first circuit's slow loop. The OTA of the nested loops has a time constant of 5.0 us at tt, 6.0 us at slow and 4.5 us at fast at 1 mA (slowloop bench), and the trim range bench now holds the first code for 25 us and each later one for 35 us. The first step is no longer short: 2.343 to 2.349 mV smallest step at tt and slow.
