@@ -27,13 +27,13 @@ The loop was sized first in sizing/loop_design.py (`make loop`), which repeats t
 | slow-hot crossing | 202 mV | 41.8° | 45.6° | 28 kHz |
 | fast-cold crossing | 150 mV | 33.2° | 38.5° | 26 kHz |
 
-The model sees no bench of the gate path's own delay, which is not built, so its droop and its margins at 0.1 mA rest on the plan's 6, 2.5 and 0.7 ns. The transistors' figures stand beside these in the results below.
+The script sees no bench of the gate path's own delay, which is not built, so its droop and its margins at 0.1 mA rest on the plan's 6, 2.5 and 0.7 ns. The transistors' figures stand beside these in the results below.
 
 ## Results
 
 Every figure comes from the schematic (the kit's models, junction areas and estimated wire loads), from one `signoff run` of each configuration in signoff/ on the cells of commit a453b38 with the benches committed beside this README, over every corner and mismatch sample of the row unless the row names fewer. Nothing is drawn yet. The loop-design script's prediction is given beside the rows it predicts.
 
-| row | limit | figure | model prediction | bench |
+| row | limit | figure | loop-design prediction | bench |
 |---|---|---|---|---|
 | function_tt, trimmed error at 1 mA, fast mode, tt | ≤ 12 mV | 1.28 mV (code 15) | | trim |
 | trim_after, trim_after_lp, every corner and mismatch sample | ≤ 12 mV | 0.39 to 4.33 mV in 17 of 18 runs; slow sample 5 does not start in fast mode (1200 mV) and latches high in low-power mode (486 mV) (not met) | | trim |
@@ -53,7 +53,7 @@ Every figure comes from the schematic (the kit's models, junction areas and esti
 | ota_offset, sigma of 30 samples (OTA alone) | ≤ 3.75 mV | 1.53 mV | | ota |
 | noise, 100 Hz to 100 kHz at 10 mA (stretch), estimate from .noise | ≤ 60 uVrms | 800 (tt), 681 uVrms (fast); no operating point at slow | | noise |
 
-The slow loop crosses at 23 to 32 kHz with 75 to 84 deg of margin at the VA probe in every case of the stability bench, against 25 to 29 kHz from the model. Its time constant at 1 mA is 5.0 us at tt, 6.0 us at slow and 4.5 us at fast (slowloop bench, `signoff sim ... slowloop`), so the search waits SETTLE = 35 cycles of the 1 MHz clock, and the trim range bench holds each code for 35 us. The fast divider tap FBF follows a VOUT edge within 0.02 ns, while FB takes 250 ns to half of it and 680 ns to 90% (divider_lag at tt). At 10 mA the regulator draws about 1.0 mA of ground current beside the load, mostly in the sense copy's bias (droop bench at tt).
+The slow loop crosses at 23 to 32 kHz with 75 to 84 deg of margin at the VA probe in every case of the stability bench, against 25 to 29 kHz from the loop-design script. Its time constant at 1 mA is 5.0 us at tt, 6.0 us at slow and 4.5 us at fast (slowloop bench, `signoff sim ... slowloop`), so the search waits SETTLE = 35 cycles of the 1 MHz clock, and the trim range bench holds each code for 35 us. The fast divider tap FBF follows a VOUT edge within 0.02 ns, while FB takes 250 ns to half of it and 680 ns to 90% (divider_lag at tt). At 10 mA the regulator draws about 1.0 mA of ground current beside the load, mostly in the sense copy's bias (droop bench at tt).
 
 Untrimmed error. Over the 18 trim runs that started (the nominal run at tt and 17 mismatch samples at the three corners), VOUT before trim has a standard deviation of 1.8 mV about a mean 0.9 mV above 1.200 V and stays within 3.8 mV of it. The OTA's offset sigma is 1.53 mV at FB (3.1 mV at VOUT) from 30 samples of the ota bench at tt, and runs of that bench that split it gave 0.65 mV from its pair and 1.42 mV from its mirror. The buffer's input offset is absorbed by VA and does not reach VOUT. The divider's mismatch and the comparator's offset (1.10 mV sigma) move the trimmed error only. The six samples that the trim bench draws for the whole regulator are too few for a sigma of their own, so the split is given from the block benches.
 
