@@ -19,10 +19,11 @@ trim: rtl
 # TESTS
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --no-cache-dir --quiet pytest matplotlib
+	$(VENV)/bin/pip install --no-cache-dir --quiet pytest pytest-xdist matplotlib
 
+# Each test runs one single-threaded ngspice, so the tests are spread over the cores.
 test: $(VENV)/bin/pytest
-	$(VENV)/bin/pytest -q tests
+	$(VENV)/bin/pytest -q -n auto tests
 
 # SIGN-OFF
 signoff: rtl

@@ -1,74 +1,22 @@
 import cmath
 import math
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches"
-STANDINS = ROOT / "tests" / "cases" / "buffer_standins.sp"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+from spice_run import CASES, PDK, bench_deck, edit, run_deck
+
+STANDINS = CASES / "buffer_standins.sp"
 VDD = 1.8
 
 
 # RUNS
-class Run:
-    def __init__(self, log):
-        self.log = log
-        self.figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", log)}
-        self.errors = [line for line in log.split("\n") if re.match(r"\s*Error", line)]
-        self.lines = log.split("\n")
-
-    def passed(self, *names):
-        assert not self.errors, self.log
-        missing = [name for name in names if name not in self.figures]
-        assert not missing, f"no figure {missing}:\n{self.log}"
-        return [self.figures[name] for name in names]
-
-    def failed(self, *names):
-        assert self.errors, f"no error line:\n{self.log}"
-        printed = [name for name in names if name in self.figures]
-        assert not printed, f"{printed} printed although the run failed:\n{self.log}"
-
-    def rows(self, first):
-        """The echoed lines that start with a word, as dictionaries of their name-value pairs
-        (a lone first word is only the line's label)."""
-        found = []
-        for line in self.lines:
-            words = line.split()
-            if words and words[0] == first:
-                words = words[len(words) % 2:]
-                found.append(dict(zip(words[::2], words[1::2])))
-        return found
-
-
 def run_bench(tmp_path, bench, standin_edits=(), **params):
     """The bench's own deck around the stand-ins, at the typical corner."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    if not (PDK / "osdi" / "psp103.osdi").exists():
-        pytest.fail(f"the kit's PSP model is missing under {PDK}")
-    title, body = (BENCHES / bench).read_text().split("\n", 1)
-    body = "\n".join(line for line in body.split("\n") if not line.startswith(".include cells/") and line.strip() != ".end")
-    standins = STANDINS.read_text()
-    for old, new in standin_edits:
-        assert old in standins, f"{old!r} is not in the stand-ins"
-        standins = standins.replace(old, new)
-    changes = "".join(f".param {name}={value}\n" for name, value in params.items())
-    deck = (f"{title}\n.lib {PDK}/models/cornerMOShv.lib mos_tt\n.temp 27\n.param vdd={VDD}\n"
-            f"{body}\n{standins}{changes}.end\n")
-    folder = tmp_path / Path(bench).stem
-    folder.mkdir(exist_ok=True)
-    (folder / "bench.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {PDK}/osdi/psp103.osdi\n"
-                                       f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    return Run(done.stdout + done.stderr)
+    standins = edit(STANDINS.read_text(), standin_edits, "the stand-ins")
+    header = f".lib {PDK}/models/cornerMOShv.lib mos_tt\n.temp 27\n.param vdd={VDD}\n"
+    deck = bench_deck(bench, standins, params=params, header=header)
+    return run_deck(tmp_path / Path(bench).stem, "bench.sp", deck, kit=True, timeout=600)
 
 
 # KNOWN LOOPS
@@ -198,7 +146,11 @@ def test_follower_margin_read_at_every_crossover(tmp_path, delay, hump, worst):
 def test_unstable_follower_reads_negative(tmp_path):
     gain, slope, poles = 242.3, -1.19, (100e3, 1e6, 5e6)
     run = run_bench(tmp_path, "buffer_loop.sp", sb_gain=gain, sb_slope=slope, sb_pole2=poles[1], sb_pole3=poles[2])
-    (margin,) = run.passed("pm_deg")
+    # The seed transient of an unstable follower oscillates and stops with "timestep too small",
+    # which voids the run in signoff. The margin that the AC then reads is checked all the same.
+    others = [line for line in run.errors if "Timestep too small" not in line and "simulation(s) aborted" not in line]
+    assert run.errors and not others, run.log
+    margin = run.figures["pm_deg"]
     expected = []
     for level in LEVELS:
         level_gain = gain * (1 + slope * (level - 1))

@@ -1,53 +1,16 @@
 import math
-import os
-import re
 import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+from spice_run import CASES, ROOT, edit, run_deck
+
 INCLUDES = ROOT / "benches" / "inc"
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"^([A-Za-z_]\w*) = ({NUMBER})\s*$", re.M)
-# The same lines that void a run in signoff.
-ERROR = re.compile(r"^\s*(?:Error|ERROR|Fatal|FATAL)\b|^Warning from checkvalid|Timestep too small|simulation\(s\) aborted|no such command",
-                   re.M)
-
-
-class Run:
-    def __init__(self, log):
-        self.log = log
-        self.figures = {name: float(value) for name, value in FIGURE.findall(log)}
-        self.errors = [line for line in log.split("\n") if ERROR.search(line)]
-
-    def passed(self, *names):
-        assert not self.errors, self.log
-        missing = [name for name in names if name not in self.figures]
-        assert not missing, f"no figure {missing}:\n{self.log}"
-        return [self.figures[name] for name in names]
-
-    def failed(self, *names):
-        assert self.errors, f"no error line:\n{self.log}"
-        printed = [name for name in names if name in self.figures]
-        assert not printed, f"{printed} printed although the run failed:\n{self.log}"
 
 
 def run_case(tmp_path, case, edits=(), root=ROOT):
-    text = (CASES / case).read_text()
-    for old, new in edits:
-        assert old in text, f"{old!r} is not in {case}"
-        text = text.replace(old, new)
-    folder = tmp_path / "run"
-    folder.mkdir(exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset norefvalue\nset numdgt=10\nsetcs sourcepath = ( $sourcepath '{root}' )\n")
-    (folder / case).write_text(text)
-    done = subprocess.run(["ngspice", "-b", case], cwd=folder, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)},
-                          capture_output=True, text=True, timeout=120)
-    return Run(done.stdout + done.stderr)
+    text = edit((CASES / case).read_text(), edits, case)
+    return run_deck(tmp_path / "run", case, text, root=root, timeout=120)
 
 
 def edited_includes(tmp_path, name, edits):

@@ -1,16 +1,10 @@
 import math
-import os
-import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "ota.sp"
-STANDIN = ROOT / "tests" / "cases" / "ota_standin.sp"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+from spice_run import CASES, PDK, Run, bench_deck, run_deck
+
+STANDIN = CASES / "ota_standin.sp"
 
 # The stand-in's own figures
 GM = 2e-6
@@ -21,34 +15,19 @@ VOS = 2e-3
 
 
 def run_bench(tmp_path, **params):
-    """The bench's own deck around the stand-ins, at the typical corner."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    if not (PDK / "osdi" / "psp103.osdi").exists():
-        pytest.fail(f"the kit's PSP model is missing under {PDK}")
-    title, body = BENCH.read_text().split("\n", 1)
-    # Node sets on the real cells' inner nodes have no meaning for the stand-ins.
-    body = "\n".join(line for line in body.split("\n") if not line.startswith((".nodeset", ".include")))
-    body = body.replace(".end\n", "")
-    changes = "".join(f".param {name}={value}\n" for name, value in params.items())
-    deck = (f"{title}\n.lib {PDK}/models/cornerMOShv.lib mos_tt\n.temp 27\n.param vdd=1.8\n"
-            f"{body}\n{STANDIN.read_text()}{changes}.end\n")
-    (tmp_path / "ota.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {PDK}/osdi/psp103.osdi\n")
-    done = subprocess.run(["ngspice", "-b", "ota.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
-    return done.stdout + done.stderr
+    """The bench's own deck around the stand-ins, at the typical corner. Node sets on the real
+    cells' inner nodes have no meaning for the stand-ins."""
+    header = f".lib {PDK}/models/cornerMOShv.lib mos_tt\n.temp 27\n.param vdd=1.8\n"
+    deck = bench_deck("ota.sp", STANDIN.read_text(), params=params, header=header, drop=(".nodeset", ".include"))
+    return run_deck(tmp_path, "ota.sp", deck, kit=True).log
 
 
 def figures(text):
-    found = {}
-    for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", text):
-        found[name] = float(value)
-    return found
+    return Run(text).figures
 
 
 def errors(text):
-    return [line for line in text.split("\n") if re.match(r"\s*Error", line)]
+    return Run(text).errors
 
 
 @pytest.fixture(scope="module")
@@ -74,11 +53,7 @@ def test_tail_margin_against_the_device_itself(nominal, tmp_path):
             "vs s 0 1.8\nvg g 0 0.9\nvd d 0 1.3\n"
             "xm d g s s sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u\n"
             ".control\nop\nlet vdsat = @n.xm.nsg13_hv_pmos[vdss]\necho \"vdsat = $&vdsat\"\n.endc\n.end\n")
-    (tmp_path / "tail.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text(f"set ng_nomodcheck\nosdi {PDK}/osdi/psp103.osdi\n")
-    done = subprocess.run(["ngspice", "-b", "tail.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
-    vdsat = figures(done.stdout)["vdsat"]
+    (vdsat,) = run_deck(tmp_path / "tail", "tail.sp", deck, kit=True, timeout=60).passed("vdsat")
     assert 0.05 < vdsat < 0.45
     assert nominal["tail_margin_mv"] == pytest.approx(500 - 1000 * vdsat, abs=0.5)
 

@@ -1,65 +1,15 @@
 import math
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches"
-CASES = ROOT / "tests" / "cases"
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"^([A-Za-z_]\w*) = ({NUMBER})\s*$", re.M)
-# The same lines that void a run in signoff.
-ERROR = re.compile(r"^\s*(?:Error|ERROR|Fatal|FATAL)\b|^Warning from checkvalid|Timestep too small|simulation\(s\) aborted|no such command",
-                   re.M)
-
-
-class Run:
-    def __init__(self, log):
-        self.log = log
-        self.figures = {name: float(value) for name, value in FIGURE.findall(log)}
-        self.errors = [line for line in log.split("\n") if ERROR.search(line)]
-
-    def passed(self, *names):
-        assert not self.errors, self.log
-        missing = [name for name in names if name not in self.figures]
-        assert not missing, f"no figure {missing}:\n{self.log}"
-        return [self.figures[name] for name in names]
-
-    def failed(self, *names):
-        assert self.errors, f"no error line:\n{self.log}"
-        printed = [name for name in names if name in self.figures]
-        assert not printed, f"{printed} printed although the run failed:\n{self.log}"
+from spice_run import BENCHES, CASES, bench_deck, edit, run_deck
 
 
 def run_bench(tmp_path, bench, standin, edits=(), standin_edits=(), **params):
     """The bench's own deck with a stand-in in place of the cells, at the typical supplies."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    text = (BENCHES / f"{bench}.sp").read_text()
-    for old, new in edits:
-        assert old in text, f"{old!r} is not in {bench}.sp"
-        text = text.replace(old, new)
-    title, body = text.split("\n", 1)
-    body = "\n".join(line for line in body.split("\n") if not line.lower().startswith(".include cells/")).rstrip()
-    assert body.endswith(".end"), f"{bench}.sp does not end with .end"
-    cells = (CASES / standin).read_text()
-    for old, new in standin_edits:
-        assert old in cells, f"{old!r} is not in {standin}"
-        cells = cells.replace(old, new)
-    changes = "".join(f".param {name}={value}\n" for name, value in params.items())
-    deck = f"{title}\n.param vdd=1.8 vddd=1.2\n{body[:-4]}\n{cells}{changes}.end\n"
-    folder = tmp_path / "run"
-    folder.mkdir(exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset norefvalue\nset numdgt=10\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-    (folder / "bench.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)},
-                          capture_output=True, text=True, timeout=300)
-    return Run(done.stdout + done.stderr)
+    cells = edit((CASES / standin).read_text(), standin_edits, standin)
+    return run_deck(tmp_path / "run", "bench.sp", bench_deck(f"{bench}.sp", cells, edits, params))
 
 
 # DROOP AND GROUND CURRENT
