@@ -26,5 +26,10 @@ XMNB2 OUT_H XB VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8
 * WIRE LOADS
 CWH OUT_H VSS 50f  ; estimated wire load, gate row across the tree
 CWL OUT_L VSS 50f  ; estimated wire load, gate row across the tree
+CWNA NA VSS 2f  ; estimated wire load, latch node
+CWNB NB VSS 2f  ; estimated wire load, latch node
+CWXA XA VSS 2f  ; estimated wire load
+CWXB XB VSS 2f  ; estimated wire load
+CWIB INB VSS 2f  ; estimated wire load
 
 .ends ramrail_levelshift

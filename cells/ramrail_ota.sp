@@ -58,5 +58,11 @@ XLHN HOLD HOLDB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=
 * WIRE LOADS
 CW_OUT OUT VSS 20f  ; estimated wire load, route to the buffer's pairs
 CW_DN DN VSS 5f  ; estimated wire load
+CW_RDY RDY VSS 2f  ; estimated wire load
+CW_TMOB TMOB VSS 2f  ; estimated wire load
+CW_TMO TMO VSS 2f  ; estimated wire load
+CW_HOLDB HOLDB VSS 2f  ; estimated wire load
+CW_HOLD HOLD VSS 2f  ; estimated wire load
+CW_ENB ENB VSS 2f  ; estimated wire load
 
 .ends ramrail_ota
