@@ -7,7 +7,7 @@ ramrail_buffer as a follower on the pass array, phase margin and follower error 
 .include cells/ramrail_bias.sp
 .include cells/ramrail_pass.sp
 .include cells/ramrail_levelshift.sp
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * SUPPLIES
 vvin vin_s 0 {vdd}

@@ -1,12 +1,16 @@
 ramrail start-up from enable, after an EN cycle and after a MODE change
 .param powered=0 t_vin=1u vin_run={vdd} vddd_run={vddd} t_en=2u t_mode=1 mode_after={fast} code=16
-.param csram=100p iload_run=0 gate_low=0
+.param csram=100p iload_run=0 gate_low=0 gate_first=0
 .csparam mode_other={1 - fast}
+.csparam gate_run={gate_first}
 .include benches/inc/harness.inc
 .include cells/ramrail_ldo.sp
 * Trapezoidal integration, since with gear the transient stopped with
-* "timestep too small" at VIN just after enable.
-.option method=trap reltol=1e-4
+* "timestep too small" at VIN just after enable. With trap alone it stopped the
+* same way at tt in fast mode, 8.8 us after enable with 100 pF; 1 Tohm from every
+* node to ground (rshunt) carried that run through (doc/notes, "Timestep too small
+* at the supply node").
+.option method=trap reltol=1e-4 rshunt=1e12
 
 xdut vin 0 vout vddd ref vtrim en mode c0 c1 c2 c3 c4 strobe cmp ramrail_ldo
 vctl ctl 0 pwl(0 0 {t_en} 0 {t_en+1u} {iload_run})
@@ -28,12 +32,20 @@ set overshoots = ( )
 
 * CASES
 * Zero load with 100 pF of SRAM is the slowest to settle after an overshoot, zero load with
-* no SRAM the quickest to overshoot, and 1 mA is the trim load. The start from a gate at
-* ground runs at zero load with 100 pF, where VOUT has the least current to pull it down from VIN.
-* Each run ends 25 us after its event, which leaves 3 us of averaging after the 20 us
-* limit and shows a miss of up to 2 us as a figure. The EN cycle and the MODE change
-* come 20 us after enable, where the first start must have settled.
-foreach case 1 2 3 4 5 6
+* no SRAM the quickest to overshoot, and 1 mA is the trim load. Each run ends 25 us after
+* its event, which leaves 3 us of averaging after the 20 us limit and shows a miss of up to
+* 2 us as a figure. The EN cycle and the MODE change come 20 us after enable, where the
+* first start must have settled.
+* The start from a gate at ground (gate_first = 1) runs alone, at zero load with 100 pF,
+* where VOUT has the least current to pull it down from VIN. It ends 60 us after enable,
+* since it misses the 20 us by more than 2 us, and a run whose last window has not settled
+* gives no figure (doc/notes, "Start with the gate at ground").
+if gate_run eq 1
+  set cases = ( 4 )
+else
+  set cases = ( 1 2 3 5 6 )
+end
+foreach case $cases
   alterparam csram = 0
   alterparam iload_run = 0
   alterparam gate_low = 0
@@ -57,6 +69,7 @@ foreach case 1 2 3 4 5 6
     set case_name = gate_low
     alterparam csram = 100p
     alterparam gate_low = 1
+    set settle_stop = 62u
   end
   if $case eq 5
     set case_name = en_cycle
@@ -91,28 +104,31 @@ foreach case 1 2 3 4 5 6
 end
 
 * WORST CASE
-set worst_values = ( $settles )
-.include benches/inc/worst.inc
-set figure_name = settle_us
-let figure_value = $worst_high
-.include benches/inc/figure.inc
-set worst_values = ( $overshoots )
-.include benches/inc/worst.inc
-set figure_name = overshoot_mv
-let figure_value = $worst_high
-.include benches/inc/figure.inc
+* The start from a gate at ground has its own row.
+if gate_run eq 0
+  set worst_values = ( $settles )
+  .include benches/inc/worst.inc
+  set figure_name = settle_us
+  let figure_value = $worst_high
+  .include benches/inc/figure.inc
+  set worst_values = ( $overshoots )
+  .include benches/inc/worst.inc
+  set figure_name = overshoot_mv
+  let figure_value = $worst_high
+  .include benches/inc/figure.inc
 
-* VDDD ABSENT
-alterparam vddd_run = 0
-alterparam csram = 0
-alterparam iload_run = 0
-alterparam gate_low = 0
-alterparam t_mode = 1
-reset
-tran 20n 20u
-meas tran vstray max v(vout) from=2u to=20u
-set figure_name = vout_novddd_mv
-let figure_value = vstray*1000
-.include benches/inc/figure.inc
+  * VDDD ABSENT
+  alterparam vddd_run = 0
+  alterparam csram = 0
+  alterparam iload_run = 0
+  alterparam gate_low = 0
+  alterparam t_mode = 1
+  reset
+  tran 20n 20u
+  meas tran vstray max v(vout) from=2u to=20u
+  set figure_name = vout_novddd_mv
+  let figure_value = vstray*1000
+  .include benches/inc/figure.inc
+end
 .endc
 .end

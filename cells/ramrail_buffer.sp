@@ -89,10 +89,11 @@ XMIN2 YL INN TNS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * START-UP PULL
 * While VOUT is more than two PMOS thresholds below VIN, a few uA enter XR and pull VG
 * down, so the regulator starts even where the summing circuit's offset exceeds the tails'
-* floor. It is off in regulation: at 1.95 V, 100 C and VOUT 1.2 V it sees 0.75 V against 0.9 V.
+* floor. In regulation it leaks 2.3 nA at 1.95 V, ff and 100 C (VOUT 1.2 V, XR 0.15 V), and at
+* VOUT = 0 it gives 1.7 uA there, 0.35 uA at tt and only 61 nA at 1.75 V, ss and 0 C.
 XMSUE SUE ENB VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; enable
 XMSUD SUD SUD SUE VIN sg13_hv_pmos w=2u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; one threshold of drop, a few uA at VOUT = 0
-XMSU XR VOUT SUD VIN sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; long enough to stay under 1 nA in regulation at 1.95 V, 100 C
+XMSU XR VOUT SUD VIN sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; long, against leakage in regulation
 
 * SUMMING CIRCUIT
 * The left cascodes are the common-gate input of C_f. A fall of VOUT pulls XL

@@ -1,0 +1,12 @@
+# Timestep too small at the supply node
+
+## What failed
+The start-up bench stopped with "timestep too small" at node vin at tt in fast mode, 8.8 us after enable in the case with 100 pF of SRAM, so signoff voided the run. The same message stopped the trim range bench at the fast corner at the change from code 7 to 8 (note "Trim range bench stops at the fast corner").
+
+## Cause
+Not found. Both stops fall on an edge of minimum-size logic with regenerative feedback (the OTA's release and timeout latch, the level shifters), whose nodes carry almost no capacitance, and node vin is only where the error shows. The stops move with the integration method and its tolerances rather than with the circuit.
+
+## Fix
+The start-up bench adds 1 Tohm from every node to ground (rshunt = 1e12), as the stability bench does. Four single runs of the failing case to 27 us (rshunt, gear, trtol = 1, abstol 1e-10 with chgtol 1e-14) each ran through, and with rshunt every case of the bench gives a figure at every corner.
+
+Once the level shifters' inner nodes had their 2 fF of wire load (note "Trim range bench stops at the fast corner"), the follower bench of the buffer stopped the same way at the initial timepoint of one level's seed transient, at the slow corner in low-power mode. It takes rshunt as well, and reads 51.5 to 62.1 deg at the three corners as before.
