@@ -25,10 +25,16 @@ xload vout 0 ctl sram_sink
 * The bench fails unless that state is the settled, regulating one.
 optran 0 0 0 20n 40u 5u
 op
-let settled = (v(vout) gt 1.15) and (v(vout) lt 1.25) and (v(va) gt 0.45) and (v(va) lt 0.75)
-let settled = settled and (v(vg) lt v(vin) - 0.02) and (v(xdut.ib_buf) lt v(vin) - 0.3)
-let settled = settled and (v(xdut.iref_ab) lt v(vin) - 0.3) and (v(xdut.ib_ota) lt v(vin) - 0.3)
-let settled = settled and (abs(v(xdut.fb) - 0.6) lt 0.02)
+* Each part starts false, so a node that cannot be read leaves the state unsettled.
+let rail_ok = 0
+let rail_ok = (v(vout) gt 1.15) and (v(vout) lt 1.25) and (v(va) gt 0.45) and (v(va) lt 0.75)
+let gate_ok = 0
+let gate_ok = v(vg) lt v(vin) - 0.02
+let bias_ok = 0
+let bias_ok = (v(xdut.ib_buf) lt v(vin) - 0.3) and (v(xdut.iref_ab) lt v(vin) - 0.3) and (v(xdut.ib_ota) lt v(vin) - 0.3)
+let fb_ok = 0
+let fb_ok = abs(v(xdut.fb) - 0.6) lt 0.02
+let settled = rail_ok and gate_ok and bias_ok and fb_ok
 let state_vout = v(vout)
 let state_va = v(va)
 let state_vg = v(vg)
