@@ -29,7 +29,9 @@ xlp out_dn out_d vddd vddd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u 
 xln out_dn out_d 0 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 cwn out_dn 0 5f
 
-.option gear reltol=1e-4
+* 1 Tohm from every node to ground, since one mismatch sample stopped with "timestep too
+* small" at the strobe edge (doc/notes, "Timestep too small at the supply node").
+.option gear reltol=1e-4 rshunt=1e12
 
 .control
 save v(out_d) v(vddd) v(inp) v(inn)

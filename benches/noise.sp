@@ -17,7 +17,7 @@ xload vout 0 ctl sram_sink
 * OPERATING POINT
 * gmin and source stepping do not converge with both loops closed, so the state comes from
 * 40 us of transient from power-up, and the noise analysis repeats that transient.
-optran 0 0 0 20n 40u 1u
+optran 0 0 0 10n 40u 1u
 op
 let settled = (v(vout) gt 1.17) and (v(vout) lt 1.23) and (abs(v(xdut.xcore.fb) - 0.6) lt 5m)
 let settled = settled and (v(xdut.xcore.ib_ota) lt v(vin) - 0.3) and (v(xdut.xcore.ib_buf) lt v(vin) - 0.3)

@@ -23,7 +23,7 @@ xload vout 0 ctl sram_sink
 * gmin and source stepping do not converge with both loops closed, so the state comes
 * from 40 us of transient from enable (doc/notes, "Operating point of the closed loops").
 * The bench fails unless that state is the settled, regulating one.
-optran 0 0 0 20n 40u 5u
+optran 0 0 0 10n 40u 5u
 op
 * Each part starts false, so a node that cannot be read leaves the state unsettled.
 let rail_ok = 0

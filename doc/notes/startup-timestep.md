@@ -10,3 +10,5 @@ Not found. Both stops fall on an edge of minimum-size logic with regenerative fe
 The start-up bench adds 1 Tohm from every node to ground (rshunt = 1e12), as the stability bench does. Four single runs of the failing case to 27 us (rshunt, gear, trtol = 1, abstol 1e-10 with chgtol 1e-14) each ran through, and with rshunt every case of the bench gives a figure at every corner.
 
 Once the level shifters' inner nodes had their 2 fF of wire load (note "Trim range bench stops at the fast corner"), the follower bench of the buffer stopped the same way at the initial timepoint of one level's seed transient, at the slow corner in low-power mode. It takes rshunt as well, and reads 51.5 to 62.1 deg at the three corners as before.
+
+The same wire loads then stopped the comparator bench on one mismatch sample at tt (sample 17, at the strobe edge) and the transient operating point of one stability case (tt, low-power mode, no load, 100 pF). The comparator bench takes rshunt too, which carried that sample through, and the stability and noise benches run their 40 us operating-point transient with a 10 ns step in place of 20 ns, which carried that case through (the 24 cases read 36.6 to 74.4 deg, signoff sim of the stability bench). rshunt in every configuration's options was tried as well: it carried the comparator through but stopped the load-regulation, droop and slow-loop benches the same way at tt, so rshunt is set bench by bench.

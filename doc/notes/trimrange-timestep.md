@@ -16,4 +16,4 @@ Each is a signoff sim of the trim range bench at the three corners (schematic).
 5. Trapezoidal integration with rshunt: slow and fast ran, tt stopped at 9.27 us.
 
 ## Fix
-The level shifters' inner nodes (both latch nodes, the first buffer stage and the input inverter) and the OTA's logic nodes (RDY, TMOB, TMO, HOLDB, HOLD, ENB) carry an estimated wire load of 2 fF each, as any drawn node does. With those and trapezoidal integration with rshunt, all three corners ran: span 77.55 to 77.59 mV, steps 2.343 to 2.664 mV.
+The level shifters' inner nodes (both latch nodes, the first buffer stage and the input inverter) and the OTA's logic nodes (RDY, TMOB, TMO, HOLDB, HOLD, ENB) carry an estimated wire load of 2 fF each, as any drawn node does. With those and trapezoidal integration with rshunt, all three corners ran: span 77.55 to 77.59 mV, steps 2.343 to 2.664 mV. The wire loads moved the stop to two other benches, which rshunt in the comparator bench and a 10 ns step in the stability and noise benches' operating-point transient then carried through (note "Timestep too small at the supply node").
