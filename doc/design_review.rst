@@ -8,9 +8,11 @@ was fixed in the plan, and no limit was eased.
 Row P comes from the plan's own analysis just before the review. Rows 1 to 11
 are the review's findings. Rows S1 to S4 come from a second reading of the
 revised plan, again by hand calculation with nothing simulated. Each of them
-was then run on the schematic, and the table says what the runs showed. S1 and
-S2 are still open, so the droop and phase_margin rows stay pending while they
-miss.
+was then run on the schematic of the first circuit, and the table says what
+those runs showed. The first circuit's translator and follower were then
+replaced by the nested loops of row 34, so the fixes in S1 to S4 describe a
+circuit that no longer exists. The droop and phase_margin rows are still
+missed by the new loop and stay pending (rows 12 to 38 below).
 
 Coverage is named by the row of the limits file and the bench that produces
 its figure.
@@ -267,7 +269,8 @@ Whether a row is met is reported by the bench named in it, not in this table.
      - The buffer's bias follows the load, taken from a sense copy of the
        pass device (row 15), so the gate path is fast at 10 mA.
      - phase_margin at 10 mA with 0 and 100 pF of SRAM (stability.sp)
-     - Yes. No bench prints the gate-path delay itself.
+     - Yes. The gatepath bench prints the path's excess phase at 10 MHz as
+       a delay (stretch rows gate_delay_*).
    * - 14
      - The C_f input's pole. With C_f of 4 pF on 10 uA of bias (0.28 mS) it
        lies at 10 MHz, and the loop at 10 mA with 50 pF has -21°. Even
@@ -411,7 +414,8 @@ Whether a row is met is reported by the bench named in it, not in this table.
        load range"). The sense copy's gate is part of the pass gate.
      - phase_margin at 10 mA with 0 pF of SRAM (stability.sp). The
        loop-design script (``make loop``).
-     - Yes. No bench prints the gate-path delay itself.
+     - Yes. The gatepath bench prints the path's excess phase at 10 MHz as
+       a delay (stretch rows gate_delay_*).
    * - 26
      - The slow loop at no load with 150 pF. Around the closed fast loop the
        OTA sees a pole at (g_f + G_p G_L/gm)/(C_f + (C_M G_L + G_p C_L)/gm),
@@ -531,7 +535,8 @@ Whether a row is met is reported by the bench named in it, not in this table.
        with targets of 6 and 2.5 ns at 0.1 and 1 mA.
      - droop (droop.sp). phase_margin at 0.1 and 1 mA (stability.sp). The
        loop-design script (``make loop``).
-     - Yes. No bench prints the gate-path delay itself.
+     - Yes. The gatepath bench prints the path's excess phase at 10 MHz as
+       a delay (stretch rows gate_delay_*).
    * - 36
      - Both input pairs conduct near 0.6 V at most corners (34 mV on the
        NMOS tail node at the slow corner, 0 °C), so g_f is 83 to 116 uS for
