@@ -27,43 +27,56 @@ The loop was sized first in sizing/loop_design.py (`make loop`), which repeats t
 | slow-hot crossing | 202 mV | 41.8° | 45.6° | 28 kHz |
 | fast-cold crossing | 150 mV | 33.2° | 38.5° | 26 kHz |
 
-The script sees no bench of the gate path's own delay, which is not built, so its droop and its margins at 0.1 mA rest on the plan's 6, 2.5 and 0.7 ns. The transistors' figures stand beside these in the results below.
+The script takes the plan's 6, 2.5 and 0.7 ns of gate-path delay at 0.1, 1 and 10 mA, and 2 ns at 1 mA in low-power mode. The gatepath bench now measures the path from VOUT through C_f to VG with the regulator loop open and reads its phase at 10 MHz as a delay: 3.6 to 4.3 ns at 0.1 mA, 7.0 to 8.6 ns at 1 mA, 6.8 to 8.3 ns at 10 mA and 10.7 to 12.1 ns at 1 mA in low-power mode, with a gain of 2.3 to 2.5 at 10 mA where K_P is 1.4. The path is not flat there: the sense copy's own loop lifts it near 2.5 MHz, and in one dev run of the bench with the copy's drain held apart above 1 MHz the tt figures fell to 4.6, 3.4 and 1.5 ns. Read as pure delays, 6.8 ns at the 86 to 121 MHz crossover of the 10 mA cases with no SRAM would leave no margin, while those cases keep 40.9 deg or more, so the figures are not fed to the script. The transistors' figures stand beside the script's predictions in the results below.
 
 ## Results
 
-Every figure comes from the schematic (the kit's models, junction areas and estimated wire loads), from one `signoff run` of each configuration in signoff/ on the cells of commit a453b38 with the benches committed beside this README, over every corner and mismatch sample of the row unless the row names fewer. Nothing is drawn yet. The loop-design script's prediction is given beside the rows it predicts.
+Every figure comes from the schematic (the kit's models, junction areas and estimated wire loads), from one `signoff run` of each configuration in signoff/ on the cells and benches committed beside this README, over every corner and mismatch sample of the row unless the row names fewer. Nothing is drawn yet. The loop-design script's prediction is given beside the rows it predicts.
 
 | row | limit | figure | loop-design prediction | bench |
 |---|---|---|---|---|
 | function_tt, trimmed error at 1 mA, fast mode, tt | ≤ 12 mV | 1.28 mV (code 15) | | trim |
-| trim_after, trim_after_lp, every corner and mismatch sample | ≤ 12 mV | 0.39 to 4.33 mV in 17 of 18 runs; slow sample 5 does not start in fast mode (1200 mV) and latches high in low-power mode (486 mV) (not met) | | trim |
-| trim_before, error with the reset code, 1 mA, fast mode, at the corner | none | 0.09 to 3.78 mV in 17 of 18 runs | | trim |
-| trim_span | ≥ 76 mV | 77.58 (tt), 77.59 mV (slow); not measured at fast, timestep too small (not met) | | trimrange |
-| trim_step_max, trim_step_min | 2.25 to 2.75 mV | 2.343 to 2.664 mV at tt and slow; not measured at fast (not met) | | trimrange |
+| trim_after, trim_after_lp, every corner and mismatch sample | ≤ 12 mV | 0.38 to 4.33 mV in 17 of 18 runs; slow sample 5 does not start in fast mode (1200 mV) and latches with VG low in low-power mode (486 mV) (not met) | | trim |
+| trim_before, error with the reset code, 1 mA, fast mode, at the corner | none | 0.01 to 3.90 mV in 17 of 18 runs | | trim |
+| trim_span | ≥ 76 mV | 77.55 to 77.59 mV | | trimrange |
+| trim_step_max, trim_step_min | 2.25 to 2.75 mV | 2.343 to 2.664 mV | | trimrange |
 | comparator_offset, sigma of 30 samples, tt | ≤ 1.5 mV | 1.10 mV | | comparator |
-| droop, 0.1 to 10 mA in 100 ns, fast mode | ≤ 150 mV | 384 (fast), 456 (tt), 589 mV (slow) (not met) | 162 to 185 mV | droop |
+| droop, 0.1 to 10 mA in 100 ns, fast mode | ≤ 150 mV | 385 (fast), 451 (tt), 590 mV (slow) (not met) | 162 to 185 mV | droop |
 | load_regulation, 0 to 10 mA, fast mode | ≤ 8 mV | 0.11 (slow) to 0.27 mV (fast) | | loadreg |
 | iq_fast, iq_lp, tt | ≤ 160 uA, ≤ 40 uA | 75.0 uA, 32.2 uA | | iq |
-| phase_margin, 24 cases, worse of the gate and VA probes | ≥ 45 deg | 36.4 deg worst (fast, fast mode, no load, 100 pF); 21 of 24 cases 45.1 to 74.4 deg (not met) | 34.6 to 48.7 deg | stability |
+| phase_margin, 24 cases, worse of the gate and VA probes | ≥ 45 deg | 36.6 deg worst (fast, fast mode, no load, 100 pF); 21 of 24 cases 45.1 to 74.4 deg (not met) | 34.6 to 48.7 deg | stability |
 | buffer_phase_margin | ≥ 45 deg | 51.5 to 62.1 deg | | buffer_loop |
 | classab_phase_margin | ≥ 45 deg | 46.9 to 74.8 deg | | classab_loop |
 | classab_bias, classab_minimum | 0.6 to 1.6, ≥ 0.25 | 1.12 to 1.34, 0.41 to 0.51 | | classab |
 | mode_ratio, bias_startup | 3.6 to 4.4, ≤ 5 us | 3.94, 1.76 us | | bias |
-| startup, EN to 2 % | ≤ 20 us | 7.5 to 15.7 us for the normal starts; the start with the gate held at ground never settles (not met) | | startup |
+| startup, EN to 2 %, no load with 0 and 100 pF, 1 mA, EN cycle and MODE change | ≤ 20 us | 9.3 to 18.0 us | | startup |
 | ota_offset, sigma of 30 samples (OTA alone) | ≤ 3.75 mV | 1.53 mV | | ota |
-| noise, 100 Hz to 100 kHz at 10 mA (stretch), estimate from .noise | ≤ 60 uVrms | 800 (tt), 681 uVrms (fast); no operating point at slow | | noise |
+| noise, 100 Hz to 100 kHz at 10 mA (stretch), estimate from .noise | ≤ 60 uVrms | 800 (tt), 1095 uVrms (slow); the operating-point transient stops at the fast corner (not met) | | noise |
 
-The slow loop crosses at 23 to 32 kHz with 75 to 84 deg of margin at the VA probe in every case of the stability bench, against 25 to 29 kHz from the loop-design script. Its time constant at 1 mA is 5.0 us at tt, 6.0 us at slow and 4.5 us at fast (slowloop bench, `signoff sim ... slowloop`), so the search waits SETTLE = 35 cycles of the 1 MHz clock, and the trim range bench holds each code for 35 us. The fast divider tap FBF follows a VOUT edge within 0.02 ns, while FB takes 250 ns to half of it and 680 ns to 90% (divider_lag at tt). At 10 mA the regulator draws about 1.0 mA of ground current beside the load, mostly in the sense copy's bias (droop bench at tt).
+The project's own rows in signoff/ramrail.toml hold the plan's checks that the specification's table leaves out:
 
-Untrimmed error. Over the 18 trim runs that started (the nominal run at tt and 17 mismatch samples at the three corners), VOUT before trim has a standard deviation of 1.8 mV about a mean 0.9 mV above 1.200 V and stays within 3.8 mV of it. The OTA's offset sigma is 1.53 mV at FB (3.1 mV at VOUT) from 30 samples of the ota bench at tt, and runs of that bench that split it gave 0.65 mV from its pair and 1.42 mV from its mirror. The buffer's input offset is absorbed by VA and does not reach VOUT. The divider's mismatch and the comparator's offset (1.10 mV sigma) move the trimmed error only. The six samples that the trim bench draws for the whole regulator are too few for a sigma of their own, so the split is given from the block benches.
+| row | limit | figure | bench |
+|---|---|---|---|
+| startup_gate_low, start with the pass gate held at ground until EN rises, no load, 100 pF | ≤ 20 us | 29.2 to 44.8 us (not met) | startup |
+| fbf_lag_code0, _code16, _code31, FBF's 90 % lag behind a fast VOUT edge | ≤ 5 ns | 0.004 to 0.022 ns | divider_lag |
+| slow_loop_tau, slow loop time constant at 1 mA | ≤ 7 us (SETTLE/5) | 4.4 to 6.0 us | slowloop |
+| summing_offset_ratio, offset current at no load over the tails' floor, six samples at tt | ≤ 0.25 | 0.14 to 1.70 in five samples, no operating point in one (not met) | summing |
+| summing_net_ratio, net current on the integrating node at 10 mA over the clamped tail, same samples | ≤ 0.25 | 0.12 to 1.66 (not met) | summing |
+| sense_loop_gain, peak gain of the sense copy's own loop (stretch) | ≤ 0 dB | -5.3 to -5.0 dB, no crossover | sense_loop |
+| gate_delay_0p1ma, _1ma, _10ma, _1ma_lp, gate path's phase at 10 MHz as a delay (stretch) | 6, 2.5, 0.7, 2 ns | 3.6 to 4.3, 7.0 to 8.6, 6.8 to 8.3, 10.7 to 12.1 ns | gatepath |
+| gate_gain_10ma, ground_current_10ma (stretch) | none | 2.3 to 2.5, 1.08 to 1.18 mA | gatepath |
 
-Two benches of the buffer run outside CI so far, with `signoff sim` from a configuration that lists them: sense_loop, the sense copy's own loop broken at SA, peaks at -5.0 dB in fast mode and -6.0 dB in low-power mode at tt with no crossover; summing gives the summing circuit's offset current at no load as 0.02 to 1.70 times the tails' floor and the net current at 10 mA as 0.12 to 1.60 times the clamped tail over the tt samples, against a quarter in both. Two of those samples lose the rail at no load, the same fault that stops slow sample 5 of the trim bench.
+The slow loop crosses at 23 to 32 kHz with 75 to 84 deg of margin at the VA probe in every case of the stability bench, against 25 to 29 kHz from the loop-design script, and its time constant at 1 mA is at most 6.0 us, so the search waits SETTLE = 35 cycles of the 1 MHz clock and the trim range bench holds each code for 35 us. FB, the rppd tap that feeds the OTA, takes 230 to 290 ns to half of a VOUT edge and 610 to 770 ns to 90 % (divider_lag). The summing circuit's offset is the common cause of the open rows other than droop and phase_margin: with VG at VIN the input tails run at their 0.1 uA floor and cannot pull VG down against it, and at 10 mA the mismatch of the sense copy's chain exceeds the clamped tail (doc/notes, "Summing circuit offset against the input tails").
 
-signoff/pending lists every row that is not met, with its figure and reason, and every part not built yet; CI prints it. The crossings of the corners (slow and hot, fast and cold at 1.75 V, passives against transistors) are in doc/crossings.md, run by `make crossings` outside CI. The trim bench takes 3.5 core-minutes a run at tt. The stability bench's 24 cases took about 60 core-minutes in one `signoff sim` run. The whole CI run on a clean clone was not completed before this README was written, so its wall time is not recorded here.
+Untrimmed error. Over the 18 trim runs that started (the nominal run at tt and 17 mismatch samples at the three corners), VOUT before trim has a standard deviation of 1.8 mV about a mean 1.0 mV above 1.200 V and stays within 3.9 mV of it. The OTA's offset sigma is 1.53 mV at FB (3.1 mV at VOUT) from 30 samples of the ota bench at tt, and runs of that bench that split it gave 0.65 mV from its pair and 1.42 mV from its mirror. The buffer's input offset is absorbed by VA and does not reach VOUT. The divider's mismatch and the comparator's offset (1.10 mV sigma) move the trimmed error only. The six samples that the trim bench draws for the whole regulator are too few for a sigma of their own, so the split is given from the block benches.
+
+The stability bench, like the noise, follower and class-AB benches, takes its operating point from a transient, because gmin and source stepping do not converge with both loops closed (doc/notes, "Operating point of the closed loops"), and it fails unless that state is the settled, regulating one. Its known-answer tests break each condition of the check alone on a stand-in, and a run on the regulator with the transient cut to 2 us printed the state vout=1.668 va=0.600 vg=1.505 and "Error: the operating point is not the settled, regulating state" (signoff sim at tt, fast mode, no load).
+
+signoff/pending lists every row that is not met, with its figure and reason, and every part not built yet; CI prints it. The crossings of the corners (slow and hot, fast and cold at 1.75 V, passives against transistors) are in doc/crossings.md, run by `make crossings` outside CI on the cells of a453b38.
 
 ![VOUT and step size against the trim code](doc/plots/trimrange.png)
 
-The plot is from the first circuit and has not been redrawn for this one: `make plots` runs the trim range bench at each corner and draws it with doc/plots/plot_trimrange.py.
+The plot is drawn by doc/plots/plot_trimrange.py from the trim range bench at each corner (`make plots`). The plot shows the trim range runs of one `signoff run` of the regulator's configuration (schematic).
 
 ## Set-up
 
