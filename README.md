@@ -37,7 +37,7 @@ Every figure comes from the schematic (the kit's models, junction areas and esti
 |---|---|---|---|---|
 | function_tt, trimmed error at 1 mA, fast mode, tt | ≤ 12 mV | 1.28 mV (code 15) | | trim |
 | trim_after, trim_after_lp, every corner and mismatch sample | ≤ 12 mV | 0.38 to 4.33 mV in 17 of 18 runs; slow sample 5 does not start in fast mode (1200 mV) and latches with VG low in low-power mode (486 mV) (not met) | | trim |
-| trim_before, error with the reset code, 1 mA, fast mode, at the corner | none | 0.01 to 3.90 mV in 17 of 18 runs | | trim |
+| trim_before, error with the reset code, 1 mA, fast mode, at the corner | none | 0.09 to 3.78 mV in 17 of 18 runs | | trim |
 | trim_span | ≥ 76 mV | 77.55 to 77.59 mV | | trimrange |
 | trim_step_max, trim_step_min | 2.25 to 2.75 mV | 2.343 to 2.664 mV | | trimrange |
 | comparator_offset, sigma of 30 samples, tt | ≤ 1.5 mV | 1.10 mV | | comparator |
@@ -68,15 +68,15 @@ The project's own rows in signoff/ramrail.toml hold the plan's checks that the s
 
 The slow loop crosses at 23 to 32 kHz with 75 to 84 deg of margin at the VA probe in every case of the stability bench, against 25 to 29 kHz from the loop-design script, and its time constant at 1 mA is at most 6.0 us, so the search waits SETTLE = 35 cycles of the 1 MHz clock and the trim range bench holds each code for 35 us. FB, the rppd tap that feeds the OTA, takes 230 to 290 ns to half of a VOUT edge and 610 to 770 ns to 90 % (divider_lag). The summing circuit's offset is the common cause of the open rows other than droop and phase_margin: with VG at VIN the input tails run at their 0.1 uA floor and cannot pull VG down against it, and at 10 mA the mismatch of the sense copy's chain exceeds the clamped tail (doc/notes, "Summing circuit offset against the input tails").
 
-Untrimmed error. Over the 18 trim runs that started (the nominal run at tt and 17 mismatch samples at the three corners), VOUT before trim has a standard deviation of 1.8 mV about a mean 1.0 mV above 1.200 V and stays within 3.9 mV of it. The OTA's offset sigma is 1.53 mV at FB (3.1 mV at VOUT) from 30 samples of the ota bench at tt, and runs of that bench that split it gave 0.65 mV from its pair and 1.42 mV from its mirror. The buffer's input offset is absorbed by VA and does not reach VOUT. The divider's mismatch and the comparator's offset (1.10 mV sigma) move the trimmed error only. The six samples that the trim bench draws for the whole regulator are too few for a sigma of their own, so the split is given from the block benches.
+Untrimmed error. Over the 18 trim runs that started (the nominal run at tt and 17 mismatch samples at the three corners), VOUT before trim has a standard deviation of 1.8 mV about a mean 0.9 mV above 1.200 V and stays within 3.8 mV of it. The OTA's offset sigma is 1.53 mV at FB (3.1 mV at VOUT) from 30 samples of the ota bench at tt, and runs of that bench that split it gave 0.65 mV from its pair and 1.42 mV from its mirror. The buffer's input offset is absorbed by VA and does not reach VOUT. The divider's mismatch and the comparator's offset (1.10 mV sigma) move the trimmed error only. The six samples that the trim bench draws for the whole regulator are too few for a sigma of their own, so the split is given from the block benches.
 
 The stability bench, like the noise, follower and class-AB benches, takes its operating point from a transient, because gmin and source stepping do not converge with both loops closed (doc/notes, "Operating point of the closed loops"), and it fails unless that state is the settled, regulating one. Its known-answer tests break each condition of the check alone on a stand-in, and a run on the regulator with the transient cut to 2 us printed the state vout=1.668 va=0.600 vg=1.505 and "Error: the operating point is not the settled, regulating state" (signoff sim at tt, fast mode, no load).
 
-signoff/pending lists every row that is not met, with its figure and reason, and every part not built yet; CI prints it. The crossings of the corners (slow and hot, fast and cold at 1.75 V, passives against transistors) are in doc/crossings.md, run by `make crossings` outside CI on the cells of a453b38.
+signoff/pending lists every row that is not met, with its figure and reason, and every part not built yet; CI prints it. The crossings of the corners (slow and hot, fast and cold at 1.75 V, passives against transistors) are in doc/crossings.md, run by `make crossings` outside CI on the cells of a453b38. The figures above are those of a `bash .ci/run` on a clean clone of commit 6eb1cd5 with an empty HOME, on this machine's 8 cores: it ended SIGNOFF OPEN for all three configurations in 26 minutes 29 seconds of wall time and 189 core-minutes (user and system time of the run), of which the tests took 2 minutes 42 seconds.
 
 ![VOUT and step size against the trim code](doc/plots/trimrange.png)
 
-The plot is drawn by doc/plots/plot_trimrange.py from the trim range bench at each corner (`make plots`). The plot shows the trim range runs of one `signoff run` of the regulator's configuration (schematic).
+The plot is drawn by doc/plots/plot_trimrange.py from the trim range bench at each corner (`make plots`). The plot shows the trim range runs of an earlier `signoff run` of the regulator's configuration (schematic), whose figures are those of the CI run to the last digit printed.
 
 ## Set-up
 
