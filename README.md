@@ -27,7 +27,7 @@ The loop was sized first in sizing/loop_design.py (`make loop`), which repeats t
 | slow-hot crossing | 202 mV | 41.8° | 45.6° | 28 kHz |
 | fast-cold crossing | 150 mV | 33.2° | 38.5° | 26 kHz |
 
-The script takes the plan's 6, 2.5 and 0.7 ns of gate-path delay at 0.1, 1 and 10 mA, and 2 ns at 1 mA in low-power mode. The gatepath bench now measures the path from VOUT through C_f to VG with the regulator loop open and reads its phase at 10 MHz as a delay: 3.6 to 4.3 ns at 0.1 mA, 7.0 to 8.6 ns at 1 mA, 6.8 to 8.3 ns at 10 mA and 10.7 to 12.1 ns at 1 mA in low-power mode, with a gain of 2.3 to 2.5 at 10 mA where K_P is 1.4. The path is not flat there: the sense copy's own loop lifts it near 2.5 MHz, and in one dev run of the bench with the copy's drain held apart above 1 MHz the tt figures fell to 4.6, 3.4 and 1.5 ns. Read as pure delays, 6.8 ns at the 86 to 121 MHz crossover of the 10 mA cases with no SRAM would leave no margin, while those cases keep 40.9 deg or more, so the figures are not fed to the script. The transistors' figures stand beside the script's predictions in the results below.
+The script takes the plan's 6, 2.5 and 0.7 ns of gate-path delay at 0.1, 1 and 10 mA, and 2 ns at 1 mA in low-power mode. The gatepath bench now measures the path from VOUT through C_f to VG with the regulator loop open and reads its phase at 10 MHz as a delay (schematic, in the CI run named under Results): 3.6 to 4.3 ns at 0.1 mA, 7.0 to 8.6 ns at 1 mA, 6.8 to 8.3 ns at 10 mA and 10.7 to 12.1 ns at 1 mA in low-power mode, with a gain of 2.3 to 2.5 at 10 mA where K_P is 1.4. The path is not flat there: the sense copy's own loop lifts it near 2.5 MHz, and in one dev run of the bench on the schematic with the copy's drain held apart above 1 MHz the tt figures fell to 4.6, 3.4 and 1.5 ns (doc/notes, "Gate path slower than the plan"). Read as pure delays, 6.8 ns at the 86 to 121 MHz crossover of the 10 mA cases with no SRAM would leave no margin, while those cases keep 40.9 deg or more, so the figures are not fed to the script. The transistors' figures stand beside the script's predictions in the results below.
 
 ## Results
 
@@ -70,9 +70,9 @@ The slow loop crosses at 23 to 32 kHz with 75 to 84 deg of margin at the VA prob
 
 Untrimmed error. Over the 18 trim runs that started (the nominal run at tt and 17 mismatch samples at the three corners), VOUT before trim has a standard deviation of 1.8 mV about a mean 0.9 mV above 1.200 V and stays within 3.8 mV of it. The OTA's offset sigma is 1.53 mV at FB (3.1 mV at VOUT) from 30 samples of the ota bench at tt, and runs of that bench that split it gave 0.65 mV from its pair and 1.42 mV from its mirror. The buffer's input offset is absorbed by VA and does not reach VOUT. The divider's mismatch and the comparator's offset (1.10 mV sigma) move the trimmed error only. The six samples that the trim bench draws for the whole regulator are too few for a sigma of their own, so the split is given from the block benches.
 
-The stability bench, like the noise, follower and class-AB benches, takes its operating point from a transient, because gmin and source stepping do not converge with both loops closed (doc/notes, "Operating point of the closed loops"), and it fails unless that state is the settled, regulating one. Its known-answer tests break each condition of the check alone on a stand-in, and a run on the regulator with the transient cut to 2 us printed the state vout=1.668 va=0.600 vg=1.505 and "Error: the operating point is not the settled, regulating state" (signoff sim at tt, fast mode, no load).
+In the CI run signoff noted six benches whose operating point converged only by ngspice's transient fallback: stability, noise, droop, load regulation, iq and slowloop (doc/notes, "Operating point of the closed loops"). Each fails unless its state is settled: stability and noise check VOUT, FB, VA, VG and every bias branch after their 40 us operating-point transient, and the four transient benches check from their own waveform that VOUT is settled before and after the event they measure. The stability bench's known-answer tests break each condition of its check alone on a stand-in, and a run on the regulator with the transient cut to 2 us printed the state vout=1.668 va=0.600 vg=1.505 and "Error: the operating point is not the settled, regulating state" (signoff sim at tt, fast mode, no load).
 
-signoff/pending lists every row that is not met, with its figure and reason, and every part not built yet; CI prints it. The crossings of the corners (slow and hot, fast and cold at 1.75 V, passives against transistors) are in doc/crossings.md, run by `make crossings` outside CI on the cells of a453b38. The figures above are those of a `bash .ci/run` on a clean clone of commit 6eb1cd5 with an empty HOME, on this machine's 8 cores: it ended SIGNOFF OPEN for all three configurations in 26 minutes 29 seconds of wall time and 189 core-minutes (user and system time of the run), of which the tests took 2 minutes 42 seconds.
+signoff/pending lists every row that is not met, with its figure and reason, and every part not built yet; CI prints it. The crossings of the corners (slow and hot, fast and cold at 1.75 V, passives against transistors) are in doc/crossings.md, run by `make crossings` outside CI on the cells of a453b38. There is no datasheet yet (signoff/pending). The figures above are those of a `bash .ci/run` on a clean clone of commit 6eb1cd5 with an empty HOME, on this machine's 8 cores: it ended SIGNOFF OPEN for all three configurations in 26 minutes 29 seconds of wall time and 189 core-minutes (user and system time of the run), of which the tests took 2 minutes 42 seconds.
 
 ![VOUT and step size against the trim code](doc/plots/trimrange.png)
 
