@@ -72,7 +72,7 @@ Untrimmed error. Over the 18 trim runs that started (the nominal run at tt and 1
 
 In the CI run signoff noted six benches whose operating point converged only by ngspice's transient fallback: stability, noise, droop, load regulation, iq and slowloop (doc/notes, "Operating point of the closed loops"). Each fails unless its state is settled: stability and noise check VOUT, FB, VA, VG and every bias branch after their 40 us operating-point transient, and the four transient benches check from their own waveform that VOUT is settled before and after the event they measure. The stability bench's known-answer tests break each condition of its check alone on a stand-in, and a run on the regulator with the transient cut to 2 us printed the state vout=1.668 va=0.600 vg=1.505 and "Error: the operating point is not the settled, regulating state" (signoff sim at tt, fast mode, no load).
 
-signoff/pending lists every row that is not met, with its figure and reason, and every part not built yet; CI prints it. The crossings of the corners (slow and hot, fast and cold at 1.75 V, passives against transistors) are in doc/crossings.md, run by `make crossings` outside CI on the cells of a453b38. There is no datasheet yet (signoff/pending). The figures above are those of a `bash .ci/run` on a clean clone of commit 6eb1cd5 with an empty HOME, on this machine's 8 cores: it ended SIGNOFF OPEN for all three configurations in 26 minutes 29 seconds of wall time and 189 core-minutes (user and system time of the run), of which the tests took 2 minutes 42 seconds.
+signoff/pending lists every row that is not met, with its figure and reason, and every part not built yet; CI prints it. The crossings of the corners (slow and hot, fast and cold at 1.75 V, passives against transistors) are in doc/crossings.md, run by `make crossings` outside CI on the cells of a453b38. There is no datasheet yet (signoff/pending). The figures above are those of a `bash .ci/run` on a clean clone of commit 8524c3c with an empty HOME, on this machine's 8 cores: it ended SIGNOFF OPEN for all three configurations in 26 minutes 55 seconds of wall time and 193 core-minutes (user and system time of the run), of which the tests took 2 minutes 39 seconds. An earlier clean-clone run of commit 6eb1cd5 gave the same figures.
 
 ![VOUT and step size against the trim code](doc/plots/trimrange.png)
 
