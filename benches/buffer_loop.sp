@@ -124,6 +124,7 @@ foreach entry -0.03 -0.15 -0.3 1.4 1.3 1.25 1.2 1.15 1.1 1.05 1.0 0.95 0.9 0.8 0
   * LOAD OF THE POINT
   * A level that asks the pass device for more than 1.2 times the mode's full load is
   * outside the regulator's range. Its gate is reported, and its loop is not measured.
+  * Every lower level asks for more, so the sweep ends there.
   let point_error = (v(vg) - v(inp))*1000
   let point_gate = v(vg)
   let point_load = i(vhold)*1000
@@ -133,7 +134,7 @@ foreach entry -0.03 -0.15 -0.3 1.4 1.3 1.25 1.2 1.15 1.1 1.05 1.0 0.95 0.9 0.8 0
   if point_load gt 1200*full_load_run
     echo "level $&point_level gate $point_gate load_ma $point_load beyond full load, not measured"
     destroy all
-    continue
+    break
   end
   set errors = ( $errors $point_error )
   set reached = ( $reached $point_gate )

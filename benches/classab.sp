@@ -6,7 +6,10 @@ ramrail_buffer class-AB quiescent current and minimum current of the inactive ou
 .include cells/ramrail_bias.sp
 .include cells/ramrail_pass.sp
 .include cells/ramrail_levelshift.sp
-.option method=gear reltol=1e-4
+* 100 Gohm from every node and an absolute tolerance of 10 pA let the extracted buffer's
+* operating point converge at the slow corner, where gmin and source stepping failed
+* without them. Both are small against the microamperes measured.
+.option method=gear reltol=1e-4 rshunt=1e11 abstol=1e-11
 
 * SUPPLIES
 vvin vin_s 0 {vdd}

@@ -27,6 +27,13 @@ rref ref_s ref 1k noisy=0
 
 * DEVICE
 xota vin_ota 0 ref fb va ib_ota enq_h ramrail_ota
+
+* TAIL COPY
+* An extracted OTA has its devices renumbered, so the tail's saturation margin is read
+* from a copy of XMT held at the same terminal voltages, fed apart from VIN.
+etailcopy tail_copy 0 xota.tail 0 1
+esourcecopy source_copy 0 vin_ota 0 1
+xtailcopy tail_copy ib_ota source_copy source_copy sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 cload va 0 0.5p
 
 * FAST LOOP
@@ -63,7 +70,7 @@ let t_stop = 30u
 * OFFSET AND TAIL
 op
 let offset_mv = (v(va) - v(ref)) * 1000
-let tail_margin_mv = (@n.xota.xmt.nsg13_hv_pmos[vds] - @n.xota.xmt.nsg13_hv_pmos[vdss]) * 1000
+let tail_margin_mv = (@n.xtailcopy.nsg13_hv_pmos[vds] - @n.xtailcopy.nsg13_hv_pmos[vdss]) * 1000
 set va_op = "$&v(va)"
 echo "offset_mv = $&offset_mv"
 echo "tail_margin_mv = $&tail_margin_mv"

@@ -4,7 +4,9 @@ ramrail trim range, VOUT at every code, 1 mA in fast mode
 .csparam first_at={t_first} code_hold={t_code}
 .include benches/inc/harness.inc
 .include cells/ramrail_ldo.sp
-.option method=trap reltol=1e-4 rshunt=1e12
+* A truncation tolerance of 1 carries every corner through the code changes on the extracted
+* blocks (doc/notes, "Trim range bench stops at the fast corner").
+.option method=trap reltol=1e-4 rshunt=1e12 trtol=1
 
 * The code pins take a count from the bench in place of the harness's fixed
 * code. Code N is applied from t_first + N t_code, with 10 ns edges, and VOUT is

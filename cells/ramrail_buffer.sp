@@ -104,7 +104,9 @@ XMCPL MIRA VBPC YL VIN sg13_hv_pmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.
 XMCNL MIRA NREF XL VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  ; twice a mesh NMOS, 2.5 mS at 10 mA
 XMML XL MIRA VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=22p ad=19p ps=124.4u pd=103.8u  ; 2 uA/um at 10 mA, VDSAT 0.15 V, tt table
 XMMR XR MIRA VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=22p ad=19p ps=124.4u pd=103.8u  ; matched to XMML
-XCF VOUT XL cap_cmim w=27u l=27u  ; C_f, 1.1 pF, K_P = C_f/C_M = 1.4
+* The MIM capacitors name their top plate first, as drawn, so that the bottom plate with its
+* larger capacitance to the substrate sits on the stiff nodes VOUT and VG.
+XCF XL VOUT cap_cmim w=27u l=27u  ; C_f, 1.1 pF, K_P = C_f/C_M = 1.4
 
 * FOLDED MESH
 XMCPA GP VBPC YR VIN sg13_hv_pmos w=40u l=0.45u ng=4 as=9.2p ad=7.6p ps=49.84u pd=41.52u  ; 2.5 uA/um at 10 mA, tt table
@@ -122,12 +124,7 @@ XMSELD ABS ABS VSS VSS sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.
 * OUTPUT PAIR
 XMOP VG GP VIN VIN sg13_hv_pmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  ; 24 to 160 uA from no load to 10 mA, 0.3 to 2 uA/um, tt table
 XMON VG GN VSS VSS sg13_hv_nmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u  ; 24 to 160 uA, 0.75 to 5 uA/um, tt table
-XCMP VG GP cap_cmim w=16.3u l=16.3u  ; 0.4 pF Miller
-XCMN VG GN cap_cmim w=16.3u l=16.3u  ; 0.4 pF Miller, C_M = 0.8 pF in all, K_I = 3.7e7/s with both tails at the clamp
-
-* WIRE LOADS
-CWVG VG VSS 50f  ; estimated wire load to the pass array
-CWXL XL VSS 20f  ; estimated wire load, C_f to the summing circuit
-CWSA SA VSS 50f  ; estimated wire load, sense copy in the pass array to the buffer
+XCMP GP VG cap_cmim w=16.3u l=16.3u  ; 0.4 pF Miller
+XCMN GN VG cap_cmim w=16.3u l=16.3u  ; 0.4 pF Miller, C_M = 0.8 pF in all, K_I = 3.7e7/s with both tails at the clamp
 
 .ends ramrail_buffer

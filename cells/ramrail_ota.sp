@@ -16,7 +16,9 @@ XM3 DN DN VSS VSS sg13_hv_nmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ;
 XM4 OUT DN VSS VSS sg13_hv_nmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; same as XM3
 
 * OUTPUT CAPACITANCE
-XCA OUT VSS cap_cmim w=77u l=77u  ; C_A 8.9 pF, crossover near 25 kHz at tt with the buffer's 0.5 pF
+* C_A is drawn as two equal halves in parallel, since one MIM may not exceed 5625 um2 (MIM.g).
+XCA1 OUT VSS cap_cmim w=77u l=38.5u  ; C_A 8.9 pF with XCA2, crossover near 25 kHz at tt with the buffer's 0.5 pF
+XCA2 OUT VSS cap_cmim w=77u l=38.5u  ; other half of C_A
 XMOFF OUT ENB VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; VA at ground while disabled, long against leakage at 100 C
 
 * HOLD SWITCH
@@ -54,15 +56,5 @@ XLAN1 HOLDB EN_H NA VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=
 XLAN2 NA TMOB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; series pair
 XLHP HOLD HOLDB VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
 XLHN HOLD HOLDB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
-
-* WIRE LOADS
-CW_OUT OUT VSS 20f  ; estimated wire load, route to the buffer's pairs
-CW_DN DN VSS 5f  ; estimated wire load
-CW_RDY RDY VSS 2f  ; estimated wire load
-CW_TMOB TMOB VSS 2f  ; estimated wire load
-CW_TMO TMO VSS 2f  ; estimated wire load
-CW_HOLDB HOLDB VSS 2f  ; estimated wire load
-CW_HOLD HOLD VSS 2f  ; estimated wire load
-CW_ENB ENB VSS 2f  ; estimated wire load
 
 .ends ramrail_ota

@@ -51,8 +51,8 @@ its figure.
        written from charge.
      - droop at every corner (droop.sp). phase_margin with both loops through
        the pass-gate probe (stability.sp).
-     - Yes, on schematics. The extracted layouts that droop is judged on are
-       not built.
+     - Yes. droop is judged with the OTA and the buffer extracted from their
+       layouts and the other blocks as schematics.
    * - 2
      - Fast corner, 100 °C, no load. The plan allowed 2.5 uA of pass leakage
        at VSG = 0 V, yet let VG stop 0.1 V below VIN. There the pass conducts
@@ -117,8 +117,9 @@ its figure.
        4 core-minutes, model samples are cut to 3 per corner, and planted
        faults target short benches.
      - CI wall time, recorded in the README with its run
-     - Recorded. It does not yet include the model bench, the logic bench,
-       the flow or the layouts.
+     - Recorded, with the two layouts' DRC, LVS, extraction, rule script and
+       planted faults. It does not yet include the model bench, the logic
+       bench or the flow.
    * - 8
      - Divider in rhigh at the slow and fast corners. The PDK corners scale the
        resistor body but not the contact heads, so the span drops to 75.0 mV

@@ -31,9 +31,7 @@ ikick VSS OUT pwl(0 0 {t_en + sa_release} 0 {t_en + sa_release + 1n} {sa_kick / 
 isupply VIN VSS pwl(0 {sa_iq} 1 {sa_iq + sa_settle * 1})
 
 * TAIL
-* A kit device at VDS 0.5 V with its own supply, so that it adds nothing at VIN.
-vtailsource tailsource VSS 1.8
-vtailgate tailgate VSS 0.9
+* The tail's terminals as the bench reads them: IB 0.9 V and TAIL 0.5 V below VIN.
+vtailgate IB VSS 0.9
 vtaildrain TAIL VSS {1.8 - 0.5 * sa_tail}
-XMT TAIL tailgate tailsource tailsource sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends ramrail_ota

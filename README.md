@@ -27,48 +27,48 @@ The loop was sized first in sizing/loop_design.py (`make loop`), which repeats t
 | slow-hot crossing | 202 mV | 41.8° | 45.6° | 28 kHz |
 | fast-cold crossing | 150 mV | 33.2° | 38.5° | 26 kHz |
 
-The script takes the plan's 6, 2.5 and 0.7 ns of gate-path delay at 0.1, 1 and 10 mA, and 2 ns at 1 mA in low-power mode. The gatepath bench now measures the path from VOUT through C_f to VG with the regulator loop open and reads its phase at 10 MHz as a delay (schematic, in the CI run named under Results): 3.6 to 4.3 ns at 0.1 mA, 7.0 to 8.6 ns at 1 mA, 6.8 to 8.3 ns at 10 mA and 10.7 to 12.1 ns at 1 mA in low-power mode, with a gain of 2.3 to 2.5 at 10 mA where K_P is 1.4. The path is not flat there: the sense copy's own loop lifts it near 2.5 MHz, and in one dev run of the bench on the schematic with the copy's drain held apart above 1 MHz the tt figures fell to 4.6, 3.4 and 1.5 ns (doc/notes, "Gate path slower than the plan"). Read as pure delays, 6.8 ns at the 86 to 121 MHz crossover of the 10 mA cases with no SRAM would leave no margin, while those cases keep 40.9 deg or more, so the figures are not fed to the script. The transistors' figures stand beside the script's predictions in the results below.
+The script takes the plan's 6, 2.5 and 0.7 ns of gate-path delay at 0.1, 1 and 10 mA, and 2 ns at 1 mA in low-power mode. The gatepath bench now measures the path from VOUT through C_f to VG with the regulator loop open and reads its phase at 10 MHz as a delay (extracted OTA and buffer, in the CI run named under Results): 3.9 to 4.6 ns at 0.1 mA, 6.8 to 8.4 ns at 1 mA, 6.6 to 8.2 ns at 10 mA and 9.9 to 11.4 ns at 1 mA in low-power mode, with a gain of 2.2 to 2.3 at 10 mA where K_P is 1.4. The path is not flat there: the sense copy's own loop lifts it near 2.5 MHz, and in one dev run of the bench on the schematic with the copy's drain held apart above 1 MHz the tt figures fell to 4.6, 3.4 and 1.5 ns (doc/notes, "Gate path slower than the plan"). Read as pure delays, 6.6 ns at the 94 to 123 MHz crossover of the 10 mA cases with no SRAM would leave no margin, while those cases keep 35.7 deg or more, so the figures are not fed to the script. The transistors' figures stand beside the script's predictions in the results below.
 
 ## Results
 
-Every figure comes from the schematic (the kit's models, junction areas and estimated wire loads), from one `signoff run` of each configuration in signoff/ on the cells and benches committed beside this README, over every corner and mismatch sample of the row unless the row names fewer. Nothing is drawn yet. The loop-design script's prediction is given beside the rows it predicts.
+Every figure comes from one `signoff run` of each configuration in signoff/ on the cells, layouts and benches committed beside this README, over every corner and mismatch sample of the row unless the row names fewer. The OTA and the class-AB buffer are simulated from their extracted layouts (Magic's wiring capacitance, each device's fingers joined again) and the other blocks from their schematics (the kit's models, junction areas and estimated wire loads), so every figure of the regulator's table is one of that mix, marked "extracted OTA and buffer". signoff's own table calls these figures "on the schematic". The block rows ota_offset and buffer_phase_margin are also run on each block alone. The loop-design script's prediction is given beside the rows it predicts.
 
-| row | limit | figure | loop-design prediction | bench |
+| row | limit | figure (extracted OTA and buffer) | loop-design prediction | bench |
 |---|---|---|---|---|
-| function_tt, trimmed error at 1 mA, fast mode, tt | ≤ 12 mV | 1.28 mV (code 15) | | trim |
-| trim_after, trim_after_lp, every corner and mismatch sample | ≤ 12 mV | 0.38 to 4.33 mV in 17 of 18 runs; slow sample 5 does not start in fast mode (1200 mV) and latches with VG low in low-power mode (486 mV) (not met) | | trim |
-| trim_before, error with the reset code, 1 mA, fast mode, at the corner | none | 0.09 to 3.78 mV in 17 of 18 runs | | trim |
-| trim_span | ≥ 76 mV | 77.55 to 77.59 mV | | trimrange |
+| function_tt, trimmed error at 1 mA, fast mode, tt | ≤ 12 mV | 1.39 mV | | trim |
+| trim_after, trim_after_lp, every corner and mismatch sample | ≤ 12 mV | 0.38 to 11.24 mV in 17 of 18 runs; slow sample 5 does not start in fast mode (1200 mV) and latches with VG low in low-power mode (457 mV) (not met) | | trim |
+| trim_before, error with the reset code, 1 mA, fast mode, at the corner | none | 0.57 to 2.54 mV | | trim |
+| trim_span | ≥ 76 mV | 77.54 to 77.58 mV | | trimrange |
 | trim_step_max, trim_step_min | 2.25 to 2.75 mV | 2.343 to 2.664 mV | | trimrange |
 | comparator_offset, sigma of 30 samples, tt | ≤ 1.5 mV | 1.10 mV | | comparator |
-| droop, 0.1 to 10 mA in 100 ns, fast mode | ≤ 150 mV | 385 (fast), 451 (tt), 590 mV (slow) (not met) | 162 to 185 mV | droop |
-| load_regulation, 0 to 10 mA, fast mode | ≤ 8 mV | 0.11 (slow) to 0.27 mV (fast) | | loadreg |
-| iq_fast, iq_lp, tt | ≤ 160 uA, ≤ 40 uA | 75.0 uA, 32.2 uA | | iq |
-| phase_margin, 24 cases, worse of the gate and VA probes | ≥ 45 deg | 36.6 deg worst (fast, fast mode, no load, 100 pF); 21 of 24 cases 45.1 to 74.4 deg (not met) | 34.6 to 48.7 deg | stability |
-| buffer_phase_margin | ≥ 45 deg | 51.5 to 62.1 deg | | buffer_loop |
-| classab_phase_margin | ≥ 45 deg | 46.9 to 74.8 deg | | classab_loop |
+| droop, 0.1 to 10 mA in 100 ns, fast mode | ≤ 150 mV | 405 (fast), 477 (tt), 614 mV (slow) (not met); 385, 451, 590 mV on the schematic | 162 to 185 mV | droop |
+| load_regulation, 0 to 10 mA, fast mode | ≤ 8 mV | 0.16 to 0.28 mV | | loadreg |
+| iq_fast, iq_lp, tt | ≤ 160 uA, ≤ 40 uA | 75.0 uA, 32.1 uA | | iq |
+| phase_margin, 24 cases, worse of the gate and VA probes | ≥ 45 deg | 34.1 deg worst (fast, low-power mode, 1 mA, no SRAM); 19 of 24 cases 46.6 to 74.3 deg, four below 45 deg, and slow, low-power mode, no load, 100 pF not settled after 40 us (not met) | 34.6 to 48.7 deg | stability |
+| buffer_phase_margin | ≥ 45 deg | 54.3 to 65.8 deg (also on the buffer alone) | | buffer_loop |
+| classab_phase_margin | ≥ 45 deg | 51.6 to 71.9 deg | | classab_loop |
 | classab_bias, classab_minimum | 0.6 to 1.6, ≥ 0.25 | 1.12 to 1.34, 0.41 to 0.51 | | classab |
 | mode_ratio, bias_startup | 3.6 to 4.4, ≤ 5 us | 3.94, 1.76 us | | bias |
-| startup, EN to 2 %, no load with 0 and 100 pF, 1 mA, EN cycle and MODE change | ≤ 20 us | 9.3 to 18.0 us | | startup |
-| ota_offset, sigma of 30 samples (OTA alone) | ≤ 3.75 mV | 1.53 mV | | ota |
-| noise, 100 Hz to 100 kHz at 10 mA (stretch), estimate from .noise | ≤ 60 uVrms | 800 (tt), 1095 uVrms (slow); the operating-point transient stops at the fast corner (not met) | | noise |
+| startup, EN to 2 %, no load with 0 and 100 pF, 1 mA, EN cycle and MODE change | ≤ 20 us | 9.6 to 18.3 us | | startup |
+| ota_offset, sigma of 30 samples (extracted OTA alone) | ≤ 3.75 mV | 1.18 mV (1.53 mV on the schematic) | | ota |
+| noise, 100 Hz to 100 kHz at 10 mA (stretch), estimate from .noise | ≤ 60 uVrms | 684 (fast) to 1088 uVrms (slow) (not met) | | noise |
 
 The project's own rows in signoff/ramrail.toml hold the plan's checks that the specification's table leaves out:
 
 | row | limit | figure | bench |
 |---|---|---|---|
-| startup_gate_low, start with the pass gate held at ground until EN rises, no load, 100 pF | ≤ 20 us | 29.2 to 44.8 us (not met) | startup |
+| startup_gate_low, start with the pass gate held at ground until EN rises, no load, 100 pF | ≤ 20 us | 28.3 to 44.4 us in five of six runs; tt, low-power mode stops with "timestep too small" (not met) | startup |
 | fbf_lag_code0, _code16, _code31, FBF's 90 % lag behind a fast VOUT edge | ≤ 5 ns | 0.004 to 0.022 ns | divider_lag |
 | slow_loop_tau, slow loop time constant at 1 mA | ≤ 7 us (SETTLE/5) | 4.4 to 6.0 us | slowloop |
-| summing_offset_ratio, offset current at no load over the tails' floor, six samples at tt | ≤ 0.25 | 0.14 to 1.70 in five samples, no operating point in one (not met) | summing |
-| summing_net_ratio, net current on the integrating node at 10 mA over the clamped tail, same samples | ≤ 0.25 | 0.12 to 1.66 (not met) | summing |
-| sense_loop_gain, peak gain of the sense copy's own loop (stretch) | ≤ 0 dB | -5.3 to -5.0 dB, no crossover | sense_loop |
-| gate_delay_0p1ma, _1ma, _10ma, _1ma_lp, gate path's phase at 10 MHz as a delay (stretch) | 6, 2.5, 0.7, 2 ns | 3.6 to 4.3, 7.0 to 8.6, 6.8 to 8.3, 10.7 to 12.1 ns | gatepath |
-| gate_gain_10ma, ground_current_10ma (stretch) | none | 2.3 to 2.5, 1.08 to 1.18 mA | gatepath |
+| summing_offset_ratio, offset current at no load over the tails' floor, six samples at tt | ≤ 0.25 | 0.23 to 1.93 in five samples, no operating point in sample 2 (not met) | summing |
+| summing_net_ratio, net current on the integrating node at 10 mA over the clamped tail, same samples | ≤ 0.25 | 0.06 to 1.93 (not met) | summing |
+| sense_loop_gain, peak gain of the sense copy's own loop (stretch) | ≤ 0 dB | -6.1 and -5.6 dB at fast and tt, no crossover; no operating point at slow | sense_loop |
+| gate_delay_0p1ma, _1ma, _10ma, _1ma_lp, gate path's phase at 10 MHz as a delay (stretch) | 6, 2.5, 0.7, 2 ns | 3.9 to 4.6, 6.8 to 8.4, 6.6 to 8.2, 9.9 to 11.4 ns | gatepath |
+| gate_gain_10ma, ground_current_10ma (stretch) | none | 2.2 to 2.3, 1.08 to 1.18 mA | gatepath |
 
-The slow loop crosses at 23 to 32 kHz with 75 to 84 deg of margin at the VA probe in every case of the stability bench, against 25 to 29 kHz from the loop-design script, and its time constant at 1 mA is at most 6.0 us, so the search waits SETTLE = 35 cycles of the 1 MHz clock and the trim range bench holds each code for 35 us. FB, the rppd tap that feeds the OTA, takes 230 to 290 ns to half of a VOUT edge and 610 to 770 ns to 90 % (divider_lag). The summing circuit's offset is the common cause of the open rows other than droop and phase_margin: with VG at VIN the input tails run at their 0.1 uA floor and cannot pull VG down against it, and at 10 mA the mismatch of the sense copy's chain exceeds the clamped tail (doc/notes, "Summing circuit offset against the input tails").
+The slow loop crosses at 19 to 32 kHz with 76 to 84 deg of margin at the VA probe in every case of the stability bench, against 25 to 29 kHz from the loop-design script, and its time constant at 1 mA is at most 6.0 us, so the search waits SETTLE = 35 cycles of the 1 MHz clock and the trim range bench holds each code for 35 us. FB, the rppd tap that feeds the OTA, takes 230 to 290 ns to half of a VOUT edge and 610 to 770 ns to 90 % (divider_lag). The summing circuit's offset is the common cause of the open rows other than droop and phase_margin: with VG at VIN the input tails run at their 0.1 uA floor and cannot pull VG down against it, and at 10 mA the mismatch of the sense copy's chain exceeds the clamped tail (doc/notes, "Summing circuit offset against the input tails").
 
-Untrimmed error. Over the 18 trim runs that started (the nominal run at tt and 17 mismatch samples at the three corners), VOUT before trim has a standard deviation of 1.8 mV about a mean 0.9 mV above 1.200 V and stays within 3.8 mV of it. The OTA's offset sigma is 1.53 mV at FB (3.1 mV at VOUT) from 30 samples of the ota bench at tt, and runs of that bench that split it gave 0.65 mV from its pair and 1.42 mV from its mirror. The buffer's input offset is absorbed by VA and does not reach VOUT. The divider's mismatch and the comparator's offset (1.10 mV sigma) move the trimmed error only. The six samples that the trim bench draws for the whole regulator are too few for a sigma of their own, so the split is given from the block benches.
+Untrimmed error. Over the 19 trim runs (the nominal run at tt and 18 mismatch samples at the three corners), VOUT before trim has a standard deviation of 1.5 mV about a mean 0.5 mV above 1.200 V and stays within 2.5 mV of it. The extracted OTA's offset sigma is 1.18 mV at FB (2.4 mV at VOUT) from 30 samples of the ota bench at tt, 1.53 mV on the schematic, and runs of that bench that split it gave 0.65 mV from its pair and 1.42 mV from its mirror. The buffer's input offset is absorbed by VA and does not reach VOUT. The divider's mismatch and the comparator's offset (1.10 mV sigma) move the trimmed error only. The six samples that the trim bench draws for the whole regulator are too few for a sigma of their own, so the split is given from the block benches.
 
 In the CI run signoff noted six benches whose operating point converged only by ngspice's transient fallback: stability, noise, droop, load regulation, iq and slowloop (doc/notes, "Operating point of the closed loops"). Each fails unless its state is settled: stability and noise check VOUT, FB, VA, VG and every bias branch after their 40 us operating-point transient, and the four transient benches check from their own waveform that VOUT is settled before and after the event they measure. The stability bench's known-answer tests break each condition of its check alone on a stand-in, and a run on the regulator with the transient cut to 2 us printed the state vout=1.668 va=0.600 vg=1.505 and "Error: the operating point is not the settled, regulating state" (signoff sim at tt, fast mode, no load).
 
@@ -76,11 +76,30 @@ signoff/pending lists every row that is not met, with its figure and reason, and
 
 ![VOUT and step size against the trim code](doc/plots/trimrange.png)
 
-The plot is drawn by doc/plots/plot_trimrange.py from the trim range bench at each corner (`make plots`). The plot shows the trim range runs of an earlier `signoff run` of the regulator's configuration (schematic), whose figures are those of the CI run to the last digit printed.
+The plot is drawn by doc/plots/plot_trimrange.py from the trim range bench at each corner (`make plots`), from a `signoff sim` of that bench with the OTA and the buffer extracted, whose figures are those of the CI run to the last digit printed.
+
+## Layout
+
+The error amplifier ramrail_ota and the class-AB buffer ramrail_buffer are drawn by short gdstk scripts (layout/ramrail_ota.py, layout/ramrail_buffer.py; `make layout`), which place the kit's PCells, drawn by KLayout through layout/pcells.py, in rows and wire them with straight Metal1 to Metal4 lines. The input pairs, the mirrors, the mesh pairs and the sense copy's mirrors are interleaved about a common centroid with dummies at the row ends, substrate ties run under every NMOS row, and the MIM capacitors lie over the transistors. doc/notes has a note on each block's layout ("OTA layout", "Buffer layout").
+
+| block | area | devices drawn (units) | DRC | LVS | locked row on the extracted layout |
+|---|---|---|---|---|---|
+| ramrail_ota | 9,053 um² | 50 | 0 errors | match | ota_offset 1.18 mV (≤ 3.75 mV), sigma of 30 samples at tt |
+| ramrail_buffer | 10,967 um² | 278 | 0 errors | match | buffer_phase_margin 54.3 to 65.8 deg (≥ 45 deg) |
+
+DRC is the kit's KLayout deck and LVS is Magic's extraction matched by netgen, both run by signoff. layout/rules.py measures two of the kit's rules on both GDS files in CI as well (`make rules`): LU.b, and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. Its tests build small layouts with a known violation of each rule and clean ones (tests/cases/layout_rules.py). Magic extracts every finger as a transistor of its own, so layout/merge_units.py joins the units on the same nets again before the benches simulate them (`make extracted`), with every wiring capacitor kept (doc/notes, "Extracted OTA and buffer in the regulator's benches").
+
+![ramrail_ota layout](doc/plots/ramrail_ota_layout.png)
+
+![ramrail_buffer layout](doc/plots/ramrail_buffer_layout.png)
+
+The plots are drawn from the GDS by doc/plots/plot_layout.py (`make plots`).
+
+Two faults are planted in CI. A patch to the OTA's layout script stops the via stack under each gate at Metal3, and LVS catches it. A patch to the bias cell doubles the low-power part of the class-AB reference mirror, and the iq_lp row catches it.
 
 ## Set-up
 
-The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with the kit's OSDI models, Icarus Verilog 13 and the sign-off command `signoff`, which judges every row of the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every miss is on the pending list.
+The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with the kit's OSDI models, Icarus Verilog 13, KLayout (which draws the kit's PCells for the layout scripts) and the sign-off command `signoff`, which judges every row of the specification and runs DRC, LVS and the extraction with the kit's decks, Magic and Netgen. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every miss is on the pending list.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -89,7 +108,7 @@ make trim     # the main job: the whole regulator trimmed by its RTL at the typi
 make test     # the unit tests of the project's own measurement and plot code
 ```
 
-`bash .ci/run` checks the tools, runs the tests, then `signoff run` on every configuration in signoff/ except signoff/crossings.toml, and prints the pending list.
+`bash .ci/run` checks the tools, runs the tests, draws both layouts, runs the rule script on them and extracts them (`make layout rules extracted`), then `signoff run` on every configuration in signoff/ except signoff/crossings.toml, and prints the pending list. The Python packages (pytest, matplotlib, gdstk) go into build/venv.
 
 ## Layout of the repository
 
@@ -97,8 +116,9 @@ make test     # the unit tests of the project's own measurement and plot code
 |---|---|
 | cells/ | one subcircuit a file, with the reason for each size beside the device; ramrail_ldo wires them |
 | rtl/ | the trim logic, synthesisable SystemVerilog |
-| benches/ | plain ngspice decks, one for each row, and the trim bench's script |
+| benches/ | plain ngspice decks, one for each row, the trim bench's script and the script that maps device probes onto an extracted block |
+| layout/ | the layout scripts of the OTA and the buffer, the kit's PCell and via helpers, the rule script and the joining of extracted fingers |
 | sizing/ | the scripts that sweep the kit's devices and the tables they wrote, and the loop-design script |
 | signoff/ | the locked limits, the configurations of the regulator, the OTA and the buffer, the crossings and the pending list |
 | doc/ | the design review table, the crossings and the notes on each design failure |
-| tests/ | unit tests, with their inputs in tests/cases |
+| tests/ | unit tests, with their inputs in tests/cases and the planted faults in tests/faults |

@@ -17,3 +17,6 @@ Each is a signoff sim of the trim range bench at the three corners (schematic).
 
 ## Fix
 The level shifters' inner nodes (both latch nodes, the first buffer stage and the input inverter) and the OTA's logic nodes (RDY, TMOB, TMO, HOLDB, HOLD, ENB) carry an estimated wire load of 2 fF each, as any drawn node does. With those and trapezoidal integration with rshunt, all three corners ran: span 77.55 to 77.59 mV, steps 2.343 to 2.664 mV. The wire loads moved the stop to two other benches, which rshunt in the comparator bench and a 10 ns step in the stability and noise benches' operating-point transient then carried through (note "Timestep too small at the supply node").
+
+## On the extracted blocks
+With the OTA and the buffer extracted, trapezoidal integration with rshunt stopped again at code changes, at tt and fast. Gear with rshunt and trapezoidal integration with rshunt and a truncation tolerance of 1 both ran the three corners on Magic's netlist. After the fingers were joined (note "Extracted OTA and buffer in the regulator's benches") Gear stopped at tt, while trapezoidal integration ran it with and without the tighter tolerance. The bench uses trapezoidal integration with rshunt and a truncation tolerance of 1, which ran every corner on both netlists: span 77.54 to 77.58 mV, steps 2.343 to 2.664 mV (signoff sim of each corner on the joined netlist).
