@@ -108,7 +108,7 @@ make trim     # the main job: the whole regulator trimmed by its RTL at the typi
 make test     # the unit tests of the project's own measurement and plot code
 ```
 
-`bash .ci/run` checks the tools, runs the tests, draws both layouts, runs the rule script on them and extracts them (`make layout rules extracted`), then `signoff run` on every configuration in signoff/ except signoff/crossings.toml, and prints the pending list. The Python packages (pytest, matplotlib, gdstk) go into build/venv.
+`bash .ci/run` checks the tools, draws both layouts, runs the rule script on them and extracts them (`make layout rules extracted`), then runs the tests beside `signoff run` on every configuration in signoff/ except signoff/crossings.toml, and prints the pending list. The Python packages (pytest, matplotlib, gdstk) go into build/venv.
 
 ## Layout of the repository
 
