@@ -118,8 +118,8 @@ its figure.
        faults target short benches.
      - CI wall time, recorded in the README with its run
      - Recorded, with the two layouts' DRC, LVS, extraction, rule script and
-       planted faults. It does not yet include the model bench, the logic
-       bench or the flow.
+       planted faults: 31 minutes and 235 core-minutes, over the aim. It
+       does not yet include the model bench, the logic bench or the flow.
    * - 8
      - Divider in rhigh at the slow and fast corners. The PDK corners scale the
        resistor body but not the contact heads, so the span drops to 75.0 mV

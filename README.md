@@ -72,7 +72,7 @@ Untrimmed error. Over the 19 trim runs (the nominal run at tt and 18 mismatch sa
 
 In the CI run signoff noted six benches whose operating point converged only by ngspice's transient fallback: stability, noise, droop, load regulation, iq and slowloop (doc/notes, "Operating point of the closed loops"). Each fails unless its state is settled: stability and noise check VOUT, FB, VA, VG and every bias branch after their 40 us operating-point transient, and the four transient benches check from their own waveform that VOUT is settled before and after the event they measure. The stability bench's known-answer tests break each condition of its check alone on a stand-in, and a run on the regulator with the transient cut to 2 us printed the state vout=1.668 va=0.600 vg=1.505 and "Error: the operating point is not the settled, regulating state" (signoff sim at tt, fast mode, no load).
 
-signoff/pending lists every row that is not met, with its figure and reason, and every part not built yet; CI prints it. The crossings of the corners (slow and hot, fast and cold at 1.75 V, passives against transistors) are in doc/crossings.md, run by `make crossings` outside CI on the cells of a453b38. There is no datasheet yet (signoff/pending). The figures above are those of a `bash .ci/run` on a clean clone of commit 8524c3c with an empty HOME, on this machine's 8 cores: it ended SIGNOFF OPEN for all three configurations in 26 minutes 55 seconds of wall time and 193 core-minutes (user and system time of the run), of which the tests took 2 minutes 39 seconds. An earlier clean-clone run of commit 6eb1cd5 gave the same figures.
+signoff/pending lists every row that is not met, with its figure and reason, and every part not built yet; CI prints it. The crossings of the corners (slow and hot, fast and cold at 1.75 V, passives against transistors) are in doc/crossings.md, run by `make crossings` outside CI on the cells of a453b38. There is no datasheet yet (signoff/pending). The figures above are those of a `bash .ci/run` on a clean clone of commit e2b3c35 with an empty HOME, on this machine's 8 cores: it ended with exit 0, SIGNOFF OPEN for the regulator and SIGNOFF PASS for the OTA and the buffer, with both planted faults caught, in 31 minutes 12 seconds of wall time and 235 core-minutes (user and system time of the run). That is over the 30-minute aim of CI. The tests took 3 minutes 22 seconds beside the sign-off. A clean-clone run of commit 52d8391, with the tests run first on their own, gave the same figures in 31 minutes 13 seconds and 210 core-minutes, the tests taking 2 minutes 19 seconds. The run is bound by its CPU time (about 29 minutes of the 8 cores' time besides the set-up), of which the trim bench takes about 86 core-minutes and the stability bench about 76.
 
 ![VOUT and step size against the trim code](doc/plots/trimrange.png)
 
