@@ -17,7 +17,7 @@ Ramrail is a capacitor-less low-dropout regulator in IHP SG13G2 for the 1.200 V 
 
 Two loops share the pass device. The fast loop is the class-AB buffer: its input pairs compare FBF with VA and integrate the difference on the Miller capacitors (K_I), and C_f feeds the derivative of VOUT into the same integrator (K_P = C_f/C_M). The slow loop is the OTA, which moves VA until FB equals VREF and so sets the DC value. A sense copy of the pass device (two fingers of the pass array) biases the summing circuit, the mesh reference and the input tails, so the gate path speeds up with the load. The input tails are clamped at their 0.2 mA value with a floor of 5%, so K_I falls towards no load.
 
-The loop was sized first in sizing/loop_design.py (`make loop`), which repeats the plan's ideal-controller study on the kit's sweep of the pass device and then adds the C_f input's pole, the divider lag, a gate delay that follows the load, the clamped K_I and the slow loop. Its typical-corner table lands within 5.5% of the plan's droop figures and within 1 to 2 degrees of its margins (sizing/tables/loop_design.md, generated). With the cells' own C_f, C_M, g_f, C_A and gm_OTA, and with the plan's gate-path targets in place of measured delays, it predicts:
+The loop was sized first in sizing/loop_design.py (`make loop`), which repeats the plan's ideal-controller study on the kit's sweep of the pass device and then adds the C_f input's pole, the divider lag, a gate delay that follows the load, the clamped K_I and the slow loop. Its typical-corner table lands within 5.5% of the plan's droop figures and within 1 to 2 degrees of its margins (sizing/tables/loop_design.md, generated). With the cells' own C_f, C_M, g_f, C_A and gm_OTA, and with the plan's gate-path targets in place of measured delays, it predicts (model, from a run of `make loop` on the committed script):
 
 | corner | droop, fast mode | worst margin, fast mode | worst margin, low-power mode | slow-loop crossover |
 |---|---|---|---|---|
@@ -33,7 +33,7 @@ The script takes the plan's 6, 2.5 and 0.7 ns of gate-path delay at 0.1, 1 and 1
 
 Every figure comes from one `signoff run` of each configuration in signoff/ on the cells, layouts and benches committed beside this README, over every corner and mismatch sample of the row unless the row names fewer. The OTA and the class-AB buffer are simulated from their extracted layouts (Magic's wiring capacitance, each device's fingers joined again) and the other blocks from their schematics (the kit's models, junction areas and estimated wire loads), so every figure of the regulator's table is one of that mix, marked "extracted OTA and buffer". signoff's own table calls these figures "on the schematic". The block rows ota_offset and buffer_phase_margin are also run on each block alone. The loop-design script's prediction is given beside the rows it predicts.
 
-| row | limit | figure (extracted OTA and buffer) | loop-design prediction | bench |
+| row | limit | figure (extracted OTA and buffer) | loop-design prediction (model) | bench |
 |---|---|---|---|---|
 | function_tt, trimmed error at 1 mA, fast mode, tt | ≤ 12 mV | 1.39 mV | | trim |
 | trim_after, trim_after_lp, every corner and mismatch sample | ≤ 12 mV | 0.38 to 11.24 mV in 17 of 18 runs; slow sample 5 does not start in fast mode (1200 mV) and latches with VG low in low-power mode (457 mV) (not met) | | trim |
@@ -55,22 +55,22 @@ Every figure comes from one `signoff run` of each configuration in signoff/ on t
 
 The project's own rows in signoff/ramrail.toml hold the plan's checks that the specification's table leaves out:
 
-| row | limit | figure | bench |
+| row | limit | figure (extracted OTA and buffer) | bench |
 |---|---|---|---|
 | startup_gate_low, start with the pass gate held at ground until EN rises, no load, 100 pF | ≤ 20 us | 28.3 to 44.4 us in five of six runs; tt, low-power mode stops with "timestep too small" (not met) | startup |
 | fbf_lag_code0, _code16, _code31, FBF's 90 % lag behind a fast VOUT edge | ≤ 5 ns | 0.004 to 0.022 ns | divider_lag |
-| slow_loop_tau, slow loop time constant at 1 mA | ≤ 7 us (SETTLE/5) | 4.4 to 6.0 us | slowloop |
+| slow_loop_tau, slow loop time constant at 1 mA | ≤ 7 us (SETTLE/5) | 4.5 to 6.0 us | slowloop |
 | summing_offset_ratio, offset current at no load over the tails' floor, six samples at tt | ≤ 0.25 | 0.23 to 1.93 in five samples, no operating point in sample 2 (not met) | summing |
 | summing_net_ratio, net current on the integrating node at 10 mA over the clamped tail, same samples | ≤ 0.25 | 0.06 to 1.93 (not met) | summing |
 | sense_loop_gain, peak gain of the sense copy's own loop (stretch) | ≤ 0 dB | -6.1 and -5.6 dB at fast and tt, no crossover; no operating point at slow | sense_loop |
 | gate_delay_0p1ma, _1ma, _10ma, _1ma_lp, gate path's phase at 10 MHz as a delay (stretch) | 6, 2.5, 0.7, 2 ns | 3.9 to 4.6, 6.8 to 8.4, 6.6 to 8.2, 9.9 to 11.4 ns | gatepath |
 | gate_gain_10ma, ground_current_10ma (stretch) | none | 2.2 to 2.3, 1.08 to 1.18 mA | gatepath |
 
-The slow loop crosses at 19 to 32 kHz with 76 to 84 deg of margin at the VA probe in every case of the stability bench, against 25 to 29 kHz from the loop-design script, and its time constant at 1 mA is at most 6.0 us, so the search waits SETTLE = 35 cycles of the 1 MHz clock and the trim range bench holds each code for 35 us. FB, the rppd tap that feeds the OTA, takes 230 to 290 ns to half of a VOUT edge and 610 to 770 ns to 90 % (divider_lag). The summing circuit's offset is the common cause of the open rows other than droop and phase_margin: with VG at VIN the input tails run at their 0.1 uA floor and cannot pull VG down against it, and at 10 mA the mismatch of the sense copy's chain exceeds the clamped tail (doc/notes, "Summing circuit offset against the input tails").
+The slow loop crosses at 19 to 32 kHz with 76 to 84 deg of margin at the VA probe in every case of the stability bench, against 25 to 29 kHz from the loop-design script, and its time constant at 1 mA is at most 6.0 us, so the search waits SETTLE = 35 cycles of the 1 MHz clock and the trim range bench holds each code for 35 us. FB, the rppd tap that feeds the OTA, takes 225 to 287 ns to half of a VOUT edge and 616 to 756 ns to 90 % (divider_lag, a schematic block in the same run). The summing circuit's offset is the common cause of the open rows other than droop and phase_margin: with VG at VIN the input tails run at their 0.1 uA floor and cannot pull VG down against it, and at 10 mA the mismatch of the sense copy's chain exceeds the clamped tail (doc/notes, "Summing circuit offset against the input tails").
 
-Untrimmed error. Over the 19 trim runs (the nominal run at tt and 18 mismatch samples at the three corners), VOUT before trim has a standard deviation of 1.5 mV about a mean 0.5 mV above 1.200 V and stays within 2.5 mV of it. The extracted OTA's offset sigma is 1.18 mV at FB (2.4 mV at VOUT) from 30 samples of the ota bench at tt, 1.53 mV on the schematic, and runs of that bench that split it gave 0.65 mV from its pair and 1.42 mV from its mirror. The buffer's input offset is absorbed by VA and does not reach VOUT. The divider's mismatch and the comparator's offset (1.10 mV sigma) move the trimmed error only. The six samples that the trim bench draws for the whole regulator are too few for a sigma of their own, so the split is given from the block benches.
+Untrimmed error. Over the 19 trim runs (the nominal run at tt and 18 mismatch samples at the three corners), VOUT before trim has a standard deviation of 1.5 mV about a mean 0.5 mV above 1.200 V and stays within 2.5 mV of it. The extracted OTA's offset sigma is 1.18 mV at FB (2.4 mV at VOUT) from 30 samples of the ota bench at tt, 1.53 mV on the schematic, and earlier runs of that bench on the schematic that split it gave 0.65 mV from its pair and 1.42 mV from its mirror. The buffer's input offset is absorbed by VA and does not reach VOUT. The divider's mismatch and the comparator's offset (1.10 mV sigma) move the trimmed error only. The six samples that the trim bench draws for the whole regulator are too few for a sigma of their own, so the split is given from the block benches.
 
-In the CI run signoff noted six benches whose operating point converged only by ngspice's transient fallback: stability, noise, droop, load regulation, iq and slowloop (doc/notes, "Operating point of the closed loops"). Each fails unless its state is settled: stability and noise check VOUT, FB, VA, VG and every bias branch after their 40 us operating-point transient, and the four transient benches check from their own waveform that VOUT is settled before and after the event they measure. The stability bench's known-answer tests break each condition of its check alone on a stand-in, and a run on the regulator with the transient cut to 2 us printed the state vout=1.668 va=0.600 vg=1.505 and "Error: the operating point is not the settled, regulating state" (signoff sim at tt, fast mode, no load).
+In the CI run signoff noted five benches whose operating point converged only by ngspice's transient fallback: stability, noise, droop, load regulation and slowloop (doc/notes, "Operating point of the closed loops"); iq, noted on the schematic, was not noted with the blocks extracted. Each fails unless its state is settled: stability and noise check VOUT, FB, VA, VG and every bias branch after their 40 us operating-point transient, and the transient benches, iq among them, check from their own waveform that VOUT is settled before and after the event they measure. The stability bench's known-answer tests break each condition of its check alone on a stand-in, and a run on the regulator with the transient cut to 2 us printed the state vout=1.668 va=0.600 vg=1.505 and "Error: the operating point is not the settled, regulating state" (signoff sim at tt, fast mode, no load, on the schematic before the layouts).
 
 signoff/pending lists every row that is not met, with its figure and reason, and every part not built yet; CI prints it. The crossings of the corners (slow and hot, fast and cold at 1.75 V, passives against transistors) are in doc/crossings.md, run by `make crossings` outside CI on the cells of a453b38. There is no datasheet yet (signoff/pending). The figures above are those of a `bash .ci/run` on a clean clone of commit e2b3c35 with an empty HOME, on this machine's 8 cores: it ended with exit 0, SIGNOFF OPEN for the regulator and SIGNOFF PASS for the OTA and the buffer, with both planted faults caught, in 31 minutes 12 seconds of wall time and 235 core-minutes (user and system time of the run). That is over the 30-minute aim of CI. The tests took 3 minutes 22 seconds beside the sign-off. A clean-clone run of commit 52d8391, with the tests run first on their own, gave the same figures in 31 minutes 13 seconds and 210 core-minutes, the tests taking 2 minutes 19 seconds. The run is bound by its CPU time (about 29 minutes of the 8 cores' time besides the set-up), of which the trim bench takes about 86 core-minutes and the stability bench about 76.
 
@@ -82,7 +82,7 @@ The plot is drawn by doc/plots/plot_trimrange.py from the trim range bench at ea
 
 The error amplifier ramrail_ota and the class-AB buffer ramrail_buffer are drawn by short gdstk scripts (layout/ramrail_ota.py, layout/ramrail_buffer.py; `make layout`), which place the kit's PCells, drawn by KLayout through layout/pcells.py, in rows and wire them with straight Metal1 to Metal4 lines. The input pairs, the mirrors, the mesh pairs and the sense copy's mirrors are interleaved about a common centroid with dummies at the row ends, substrate ties run under every NMOS row, and the MIM capacitors lie over the transistors. doc/notes has a note on each block's layout ("OTA layout", "Buffer layout").
 
-| block | area | devices drawn (units) | DRC | LVS | locked row on the extracted layout |
+| block | area | devices drawn (units) | DRC | LVS | locked row on the extracted layout, CI run named under Results |
 |---|---|---|---|---|---|
 | ramrail_ota | 9,053 um² | 50 | 0 errors | match | ota_offset 1.18 mV (≤ 3.75 mV), sigma of 30 samples at tt |
 | ramrail_buffer | 10,967 um² | 278 | 0 errors | match | buffer_phase_margin 54.3 to 65.8 deg (≥ 45 deg) |
