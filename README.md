@@ -1,6 +1,6 @@
 # Ramrail regulator
 
-Ramrail is a capacitor-less low-dropout regulator in IHP SG13G2 for the 1.200 V rail of an SRAM array. It runs from 1.75 to 1.95 V over 0 to 100 °C on sg13_hv devices alone, with 50 pF on chip. A mode pin selects a fast mode for 0 to 10 mA or a low-power mode for 0 to 1 mA. A 5-bit successive-approximation search against a tester reference trims the output to ±12 mV, and the code is held in the trim logic.
+Ramrail is a capacitor-less low-dropout regulator in IHP SG13G2 for the 1.200 V rail of an SRAM array. It runs from 1.75 to 1.95 V over 0 to 100 °C on sg13_hv devices alone, with 50 pF on chip. A mode pin selects a fast mode for 0 to 10 mA or a low-power mode for 0 to 1 mA. Low-power mode serves the sleeping array, whose current changes slowly, and does not ride out load steps, so the array is clocked only in fast mode. A 5-bit successive-approximation search against a tester reference trims the output to ±12 mV, and the code is held in the trim logic.
 
 ```
  VOUT ─┬─ R_top ─ 32 taps ─ R_bottom ─ VSS        trim divider, rppd, 5 uA
