@@ -171,3 +171,60 @@ def test_slowloop_small_start_up_tail_keeps_tau(tmp_path):
     # The bench reads the level before the step over its last 2 us, where the tail still adds its average.
     tail_before_mv = 500 * 6 / 2 * (math.exp(-(step_us - 2) / 6) - math.exp(-step_us / 6))
     assert step_mv == pytest.approx(2.5 + tail_before_mv, abs=0.01)
+
+
+# LOAD STEP AND RELEASE
+RELEASE_FIGURES = ("release_error_mv", "vout_before_mv", "vout_full_mv", "vout_after_mv", "vg_after_mv")
+
+
+def release_expected(level=1.2, full=-0.020, after=0.007, gate=1.2, release=65e-6, stop=85.1e-6):
+    """The figures of the release bench on the stand-in: the last microsecond of the run lies
+    on the straight line from 0.2 V above the level to sa_after."""
+    high, end = level + 0.2, level + after
+    mean_after = end + (high - end) * 0.5e-6 / (stop - release - 200e-9)
+    return [abs(mean_after - level) * 1e3, level * 1e3, (level + full) * 1e3, mean_after * 1e3, gate * 1e3]
+
+
+def test_release_known_recovery(tmp_path):
+    figures = run_bench(tmp_path, "release", "release_standin.sp").passed(*RELEASE_FIGURES)
+    expected = release_expected()
+    assert figures == pytest.approx(expected, abs=0.1), (figures, expected)
+
+
+def test_release_below_the_level_reads_its_size(tmp_path):
+    run = run_bench(tmp_path, "release", "release_standin.sp", sa_after="-9m", sa_full="35m", sa_gate=0.05)
+    figures = run.passed(*RELEASE_FIGURES)
+    expected = release_expected(after=-0.009, full=0.035, gate=0.05)
+    assert figures == pytest.approx(expected, abs=0.1), (figures, expected)
+
+
+def test_release_collapsed_rail_still_reads(tmp_path):
+    # A rail lost at full load gives a figure from the recovery, as the sink cannot deliver 10 mA.
+    run = run_bench(tmp_path, "release", "release_standin.sp", sa_full=-1.19, sa_after="60m")
+    figures = run.passed(*RELEASE_FIGURES)
+    expected = release_expected(full=-1.19, after=0.060)
+    assert figures == pytest.approx(expected, abs=0.1), (figures, expected)
+
+
+@pytest.mark.parametrize("params", [dict(sa_level=1.1), dict(sa_level=1.25)], ids=["low", "high"])
+def test_release_without_regulating_rail_fails(tmp_path, params):
+    run_bench(tmp_path, "release", "release_standin.sp", **params).failed(*RELEASE_FIGURES)
+
+
+def test_release_unsettled_before_the_step_fails(tmp_path):
+    edit = [("{t_en+1u} {sa_level} {t_step} {sa_level}", "{t_en+1u} {sa_level} {t_step-2u} {sa_level} {t_step} {sa_level+5m}")]
+    run = run_bench(tmp_path, "release", "release_standin.sp", standin_edits=edit)
+    run.failed(*RELEASE_FIGURES)
+
+
+@pytest.mark.parametrize("edit", [
+    ("{t_step+100n} 10m {t_release} 10m {t_release+100n} 0.1m)", "{t_step+100n} 10m {t_release} 10m {t_release+100n} 10m)"),
+    ("{t_step+100n} 10m {t_release} 10m {t_release+100n} 0.1m)", "{t_step+100n} 5m {t_release} 5m {t_release+100n} 0.1m)"),
+], ids=["not_released", "not_full"])
+def test_release_without_the_load_cycle_fails(tmp_path, edit):
+    run_bench(tmp_path, "release", "release_standin.sp", [edit]).failed(*RELEASE_FIGURES)
+
+
+def test_release_without_gate_node_fails(tmp_path):
+    run = run_bench(tmp_path, "release", "release_standin.sp", standin_edits=[("vgate VG VSS {sa_gate}\n", "")])
+    run.failed(*RELEASE_FIGURES)
