@@ -30,7 +30,7 @@ test: $(VENV)/bin/pytest
 LAYOUTS := build/gds/ramrail_ota.gds build/gds/ramrail_buffer.gds
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.py layout/kit.py layout/pcells.py $(VENV)/bin/pytest
+build/gds/%.gds: layout/%.py cells/%.sp layout/kit.py layout/pcells.py $(VENV)/bin/pytest
 	$(VENV)/bin/python layout/$*.py
 
 # The benches simulate Magic's extraction with each device's fingers joined again.

@@ -69,18 +69,19 @@ iloop 0 vgb dc 0 ac 0
 .param carry_inp={level} carry_vg={level} carry_vout=1.2 carry_sa=0.05 carry_ab=0.77
 .param carry_gp={vdd-0.69} carry_gn=0.64 carry_nref=0.76 carry_mira=0.54 carry_pa={vdd-0.11}
 .param carry_xl=0.17 carry_xr=0.18 carry_yl={vdd-0.1} carry_yr={vdd-0.1}
-.param carry_td={vdd-0.6} carry_tp={vdd} carry_tns={level-0.76} carry_hq=0 carry_tq=0
+.param carry_td={vdd-0.6} carry_tp={vdd} carry_tpb={vdd} carry_tns={level-0.76} carry_tnsb={level-0.76} carry_hq=0 carry_tq=0
 .nodeset v(inp)={carry_inp} v(vg)={carry_vg} v(vout)={carry_vout} v(sa)={carry_sa} v(ab)={carry_ab}
 .nodeset v(xdut.gp)={carry_gp} v(xdut.gn)={carry_gn} v(xdut.nref)={carry_nref} v(xdut.mira)={carry_mira}
 .nodeset v(xdut.pa)={carry_pa} v(xdut.xl)={carry_xl} v(xdut.xr)={carry_xr} v(xdut.yl)={carry_yl}
 .nodeset v(xdut.yr)={carry_yr} v(xdut.td)={carry_td} v(xdut.tp)={carry_tp} v(xdut.tns)={carry_tns}
+.nodeset v(xdut.tpb)={carry_tpb} v(xdut.tnsb)={carry_tnsb}
 .nodeset v(xdut.hq)={carry_hq} v(xdut.tq)={carry_tq}
 
 .control
 set carried_nodes = ( inp vg vout sa ab xdut.gp xdut.gn xdut.nref xdut.mira xdut.pa )
-set carried_nodes = ( $carried_nodes xdut.xl xdut.xr xdut.yl xdut.yr xdut.td xdut.tp xdut.tns xdut.hq xdut.tq )
+set carried_nodes = ( $carried_nodes xdut.xl xdut.xr xdut.yl xdut.yr xdut.td xdut.tp xdut.tpb xdut.tns xdut.tnsb xdut.hq xdut.tq )
 set carried_params = ( carry_inp carry_vg carry_vout carry_sa carry_ab carry_gp carry_gn carry_nref carry_mira carry_pa )
-set carried_params = ( $carried_params carry_xl carry_xr carry_yl carry_yr carry_td carry_tp carry_tns carry_hq carry_tq )
+set carried_params = ( $carried_params carry_xl carry_xr carry_yl carry_yr carry_td carry_tp carry_tpb carry_tns carry_tnsb carry_hq carry_tq )
 
 set margins = ( )
 set errors = ( )
@@ -97,8 +98,10 @@ foreach entry -0.03 -0.15 -0.3 1.4 1.3 1.25 1.2 1.15 1.1 1.05 1.0 0.95 0.9 0.8 0
   alterparam level = $&point_level
 
   * SEED
+  * A 20 ns step, since with 50 ns one seed at tt stopped at its initial timepoint with the
+  * buffer extracted.
   reset
-  tran 50n 20u uic
+  tran 20n 20u uic
   let slot = 1
   foreach carry_node $carried_nodes
     set carry_param = $carried_params[$&slot]

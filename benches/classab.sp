@@ -63,19 +63,20 @@ rup vin vg {rup}
 .param carry_inp={level} carry_vg={level} carry_vout=1.2 carry_sa=0.05 carry_ab=0.77
 .param carry_gp={vdd-0.69} carry_gn=0.64 carry_nref=0.76 carry_mira=0.54 carry_pa={vdd-0.11}
 .param carry_xl=0.17 carry_xr=0.18 carry_yl={vdd-0.1} carry_yr={vdd-0.1}
-.param carry_td={vdd-0.6} carry_tp={vdd} carry_tns={level-0.76} carry_hq=0 carry_tq=0
+.param carry_td={vdd-0.6} carry_tp={vdd} carry_tpb={vdd} carry_tns={level-0.76} carry_tnsb={level-0.76} carry_hq=0 carry_tq=0
 .nodeset v(inp)={carry_inp} v(vg)={carry_vg} v(vout)={carry_vout} v(sa)={carry_sa} v(ab)={carry_ab}
 .nodeset v(xdut.gp)={carry_gp} v(xdut.gn)={carry_gn} v(xdut.nref)={carry_nref} v(xdut.mira)={carry_mira}
 .nodeset v(xdut.pa)={carry_pa} v(xdut.xl)={carry_xl} v(xdut.xr)={carry_xr} v(xdut.yl)={carry_yl}
 .nodeset v(xdut.yr)={carry_yr} v(xdut.td)={carry_td} v(xdut.tp)={carry_tp} v(xdut.tns)={carry_tns}
+.nodeset v(xdut.tpb)={carry_tpb} v(xdut.tnsb)={carry_tnsb}
 .nodeset v(xdut.hq)={carry_hq} v(xdut.tq)={carry_tq}
 
 .control
 let kab = 4
 set carried_nodes = ( inp vg vout sa ab xdut.gp xdut.gn xdut.nref xdut.mira xdut.pa )
-set carried_nodes = ( $carried_nodes xdut.xl xdut.xr xdut.yl xdut.yr xdut.td xdut.tp xdut.tns xdut.hq xdut.tq )
+set carried_nodes = ( $carried_nodes xdut.xl xdut.xr xdut.yl xdut.yr xdut.td xdut.tp xdut.tpb xdut.tns xdut.tnsb xdut.hq xdut.tq )
 set carried_params = ( carry_inp carry_vg carry_vout carry_sa carry_ab carry_gp carry_gn carry_nref carry_mira carry_pa )
-set carried_params = ( $carried_params carry_xl carry_xr carry_yl carry_yr carry_td carry_tp carry_tns carry_hq carry_tq )
+set carried_params = ( $carried_params carry_xl carry_xr carry_yl carry_yr carry_td carry_tp carry_tpb carry_tns carry_tnsb carry_hq carry_tq )
 
 * STATES
 * Every state is a plain operating point that starts from the end of a short power-up
@@ -109,8 +110,10 @@ foreach state 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alterparam level = $&state_level
 
   * SEED
+  * 40 us, since a 20 us seed left some states of the extracted buffer short of the
+  * operating point that Newton then finds.
   reset
-  tran 50n 20u uic
+  tran 50n 40u uic
   let slot = 1
   foreach carry_node $carried_nodes
     set carry_param = $carried_params[$&slot]

@@ -30,9 +30,11 @@ xload vout 0 ctl sram_sink
 
 .control
 save v(vout)
-* The steps between codes are quiet, so the time step may grow to 100 ns there.
+* The steps between codes are quiet, so the time step may grow to 100 ns there. The
+* 10 ns first step carries tt through its start-up, where 20 ns stopped 8 us after enable
+* with "timestep too small" at node vin.
 let run_to = first_at + 32*code_hold
-tran 20n $&run_to 0 100n
+tran 10n $&run_to 0 100n
 let vout_code = vector(32)
 let k = 0
 while k < 32

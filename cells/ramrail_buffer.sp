@@ -67,33 +67,45 @@ XMHL YL PH VIN VIN sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.
 XMHR YR PH VIN VIN sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u  ; 1:2, right top node
 
 * INPUT TAILS
-* Half the copy's current, clamped by XMTK at 2 uA (0.2 mA of load), plus a floor of 5%.
-* K_I is half its clamp when a step starts from 0.1 mA and falls towards no load.
-XMTD TD TD VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; tail diode, 0.05 to 2.05 uA
-XMTC TD SA TQ VSS sg13_hv_nmos w=50u l=1u ng=5 as=17p ad=17p ps=103.4u pd=103.4u  ; 1:2 with the sense diode, so K_I at no load stays near 5% of its clamp
+* Four tenths of the copy's current, clamped by XMTK at 2 uA (0.25 mA of load), a tenth
+* unclamped and a floor of 5% of the clamp. The unclamped part lets the pairs steer more
+* than the copy's chain can leave on the integrating node at any gate voltage.
+XMTD TD TD VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; tail diode, 0.15 to 22 uA
+XMTC TD SA TQ VSS sg13_hv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u  ; 2:5 with the sense diode, half the copy's current with XMTX, so K_I at no load stays near 5% of its clamp
 XMTK TQ NF VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; clamp, one NMOS unit, 2 uA in both modes
+XMTX TD SA VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 1:10 with the sense diode, 20 uA at 10 mA
 XMTF TD NF VSS VSS sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; floor, 0.1 uA, 5% of the clamp
-XMTP TP TD VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; PMOS pair tail, 1:1
+XMTP1 TP TD VIN VIN sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; PMOS pair tail, half at each source
+XMTP2 TPB TD VIN VIN sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; matched to XMTP1
 XMTPN TN TD VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; turns the tail current round for the NMOS pair
 XMTND TN TN VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; NMOS tail diode
-XMTN TNS TN VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; NMOS pair tail, 1:1
+XMTN1 TNS TN VSS VSS sg13_hv_nmos w=2.5u l=1u as=0.85p ad=0.85p ps=6.68u pd=6.68u  ; NMOS pair tail, half at each source
+XMTN2 TNSB TN VSS VSS sg13_hv_nmos w=2.5u l=1u as=0.85p ad=0.85p ps=6.68u pd=6.68u  ; matched to XMTN1
+
+* DEGENERATION
+* The tails follow the copy, so each pair's sources are joined by a resistor that holds
+* g_f near 2/R once the tail passes its clamp. The resistors are MOS devices in triode,
+* off while the buffer is disabled, and carry no DC current.
+XMRP TP ENB TPB TP sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 26 kohm at VSG 1.5 V, tt, 24 to 29 kohm over the corners
+XMRN TNS EN_H TNSB VSS sg13_hv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 30 kohm at VGS 1.75 V, tt, 30 to 34 kohm over the corners
 
 * INPUT PAIRS
 * g_f compares FB (INP) with VA (INN). FB is the higher input, since a higher
 * VG turns the pass device down.
 XMIP1 XR INP TP TP sg13_hv_pmos w=20u l=1u ng=2 as=4.4p ad=3.8p ps=24.88u pd=20.76u  ; 1 uA at 0.05 uA/um, weak inversion, tt table
-XMIP2 XL INN TP TP sg13_hv_pmos w=20u l=1u ng=2 as=4.4p ad=3.8p ps=24.88u pd=20.76u  ; matched to XMIP1
+XMIP2 XL INN TPB TP sg13_hv_pmos w=20u l=1u ng=2 as=4.4p ad=3.8p ps=24.88u pd=20.76u  ; matched to XMIP1
 XMIN1 YR INP TNS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 1 uA at 0.1 uA/um, weak inversion, tt table
-XMIN2 YL INN TNS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; matched to XMIN1
+XMIN2 YL INN TNSB VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; matched to XMIN1
 
 * START-UP PULL
-* While VOUT is more than two PMOS thresholds below VIN, a few uA enter XR and pull VG
-* down, so the regulator starts even where the summing circuit's offset exceeds the tails'
-* floor. In regulation it leaks 2.3 nA at 1.95 V, ff and 100 C (VOUT 1.2 V, XR 0.15 V), and at
-* VOUT = 0 it gives 1.7 uA there, 0.35 uA at tt and only 61 nA at 1.75 V, ss and 0 C.
+* While VOUT is below an NMOS threshold, 2 uA enter XR and pull VG down, so the regulator
+* starts wherever the summing circuit's offset exceeds the tails' floor. Once the gate is
+* down the copy's current raises the tails, and the pairs hold the gate from there.
 XMSUE SUE ENB VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; enable
-XMSUD SUD SUD SUE VIN sg13_hv_pmos w=2u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; one threshold of drop, a few uA at VOUT = 0
-XMSU XR VOUT SUD VIN sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; long, against leakage in regulation
+XMSUI SUI IBF SUE VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 1:1 with XMPF, 2 uA in both modes
+XMSUS SUI SUD XR VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; switch into XR, gate below its source in regulation
+XMSDP SUD IBF SUE VIN sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; detector load, 1:10 with XMPF, 0.2 uA in regulation
+XMSDN SUD VOUT VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; takes SUD low once VOUT passes about one NMOS threshold
 
 * SUMMING CIRCUIT
 * The left cascodes are the common-gate input of C_f. A fall of VOUT pulls XL

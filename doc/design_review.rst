@@ -578,6 +578,14 @@ Whether a row is met is reported by the bench named in it, not in this table.
      - summing, the net current on the integrating node at 10 mA per sample
        (summing.sp). droop (droop.sp).
      - Yes
+   * - 39
+     - Load step on mismatch samples. About 1% of the copy's current, left
+       on the integrating node, beats the 2 uA tails and VG latches at
+       ground.
+     - Loses the rail
+     - Tails follow the copy unclamped, with degenerated pairs.
+     - release_error (release.sp)
+     - Yes
    * - M1
      - The first circuit's start-up bench compared with ``>`` inside a
        ``let``, which ngspice reads as output redirection. Its start-up

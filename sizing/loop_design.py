@@ -31,7 +31,7 @@ CELL_FIGURES = {
     "tt": {
         "c_f": (1.1e-12, CELL + ": XCF, 27 um square MIM"),
         "c_m": (0.8e-12, CELL + ": XCMP and XCMN, 0.4 pF each"),
-        "g_f": (5.9e-05, CELL + ": both pairs in weak inversion at the 2 uA clamp, I/(2 n UT) each"),
+        "g_f": (4.2e-05, CELL + ": both pairs in weak inversion at the 2 uA clamp, I/(2 n UT) each, over 1 + a"),
         "gate_fast": (GATE_FAST, GATE_FAST_SOURCE),
         "gate_low_power": (GATE_LOW_POWER, GATE_LOW_POWER_SOURCE),
         "divider_lag": (3e-9, PLAN + ": FBF, the fast divider tap, follows VOUT within a few ns"),
@@ -41,7 +41,7 @@ CELL_FIGURES = {
     "slow": {
         "c_f": (1.1e-12, CELL + ": XCF, 27 um square MIM"),
         "c_m": (0.8e-12, CELL + ": XCMP and XCMN, 0.4 pF each"),
-        "g_f": (3.3e-05, CELL + ": PMOS pair alone at the 2 uA clamp, the NMOS tail has no headroom at 1.75 V and 0 C"),
+        "g_f": (2.4e-05, CELL + ": PMOS pair alone at the 2 uA clamp, over 1 + a; the NMOS tail has no headroom at 1.75 V and 0 C"),
         "gate_fast": (GATE_FAST, GATE_FAST_SOURCE),
         "gate_low_power": (GATE_LOW_POWER, GATE_LOW_POWER_SOURCE),
         "divider_lag": (3e-9, PLAN + ": FBF, the fast divider tap, follows VOUT within a few ns"),
@@ -51,7 +51,7 @@ CELL_FIGURES = {
     "fast": {
         "c_f": (1.1e-12, CELL + ": XCF, 27 um square MIM"),
         "c_m": (0.8e-12, CELL + ": XCMP and XCMN, 0.4 pF each"),
-        "g_f": (4.8e-05, CELL + ": both pairs in weak inversion at the 2 uA clamp, I/(2 n UT) each at 100 C"),
+        "g_f": (3.5e-05, CELL + ": both pairs in weak inversion at the 2 uA clamp, I/(2 n UT) each at 100 C, over 1 + a"),
         "gate_fast": (GATE_FAST, GATE_FAST_SOURCE),
         "gate_low_power": (GATE_LOW_POWER, GATE_LOW_POWER_SOURCE),
         "divider_lag": (3e-9, PLAN + ": FBF, the fast divider tap, follows VOUT within a few ns"),
@@ -61,7 +61,7 @@ CELL_FIGURES = {
     "slow_hot": {
         "c_f": (1.1e-12, CELL + ": XCF, 27 um square MIM"),
         "c_m": (0.8e-12, CELL + ": XCMP and XCMN, 0.4 pF each"),
-        "g_f": (3.8e-05, CELL + ": PMOS pair alone at 1.75 V, weak inversion at 100 C"),
+        "g_f": (2.8e-05, CELL + ": PMOS pair alone at 1.75 V, weak inversion at 100 C, over 1 + a"),
         "gate_fast": (GATE_FAST, GATE_FAST_SOURCE),
         "gate_low_power": (GATE_LOW_POWER, GATE_LOW_POWER_SOURCE),
         "divider_lag": (3e-9, PLAN + ": FBF, the fast divider tap, follows VOUT within a few ns"),
@@ -71,7 +71,7 @@ CELL_FIGURES = {
     "fast_cold": {
         "c_f": (1.1e-12, CELL + ": XCF, 27 um square MIM"),
         "c_m": (0.8e-12, CELL + ": XCMP and XCMN, 0.4 pF each"),
-        "g_f": (6.5e-05, CELL + ": both pairs in weak inversion at the 2 uA clamp at 0 C"),
+        "g_f": (4.5e-05, CELL + ": both pairs in weak inversion at the 2 uA clamp at 0 C, over 1 + a"),
         "gate_fast": (GATE_FAST, GATE_FAST_SOURCE),
         "gate_low_power": (GATE_LOW_POWER, GATE_LOW_POWER_SOURCE),
         "divider_lag": (3e-9, PLAN + ": FBF, the fast divider tap, follows VOUT within a few ns"),
@@ -80,6 +80,13 @@ CELL_FIGURES = {
     },
 }
 KI_FLOOR = (0.05, CELL + ": XMTF, 0.1 uA against the 2 uA clamp")
+# The tails' law of the cell, in pass current: XMTC (2:5 of the 1:50 copy) reaches the XMTK clamp
+# at 0.25 mA, and XMTX (1:10 of the copy) adds one clamp's worth of tail for each 1 mA. The pairs'
+# source resistors make g_f grow as t (1 + a)/(1 + a t) with the tail t in clamps, where a is gm R/2
+# of one pair device at the clamp (30 uS against 13 kohm at tt).
+KI_CLAMP_CELL = (2.5e-4, CELL + ": XMTC 2:5 of the copy, clamped by XMTK at 2 uA")
+KI_PROPORTIONAL = (1e-3, CELL + ": XMTX, 1:10 of the copy, one clamp of tail a mA of pass current")
+KI_DEGENERATION = (0.39, CELL + ": XMRP and XMRN, gm R/2 of a pair device at the clamp")
 
 # KIT AND CORNERS
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -114,7 +121,6 @@ FB_RATIO = 0.5
 C_CHIP = 50e-12
 C_SRAM = (0.0, 100e-12)
 LOADS = {"fast": (0.0, 5e-6, 20e-6, 1e-4, 1e-3, 1e-2), "low_power": (0.0, 5e-6, 20e-6, 1e-4, 1e-3)}
-KI_CLAMP = 1e-4 + DIVIDER_CURRENT
 
 # LOAD STEP
 STEP_FROM, STEP_TO, STEP_RAMP = 1e-4, 1e-2, 100e-9
@@ -413,6 +419,9 @@ class Loop:
     cf_input: object = 0.0          # the same, on the proportional path alone; 0 when off
     divider_lag: float = 0.0
     ki_floor: float = 1.0           # 1 keeps K_I constant
+    ki_clamp: float = 1e-4 + DIVIDER_CURRENT  # pass current at which the clamped tail saturates
+    ki_proportional: float = 0.0    # pass current that adds one clamp of unclamped tail; 0 when off
+    ki_degeneration: float = 0.0    # gm R/2 of a pair device at the clamp; 0 without source resistors
     slow_rate: float = 0.0          # gm_OTA / C_A in rad/s; 0 when off
     gate_capacitance: bool = False  # gate pole follows C_gg during a transient
 
@@ -453,6 +462,9 @@ def cell_loop(corner, mode="fast", effects=EFFECTS):
         cf_input=cf_input,
         divider_lag=figures["divider_lag"] if "divider_lag" in effects else 0.0,
         ki_floor=KI_FLOOR[0] if "ki_copy" in effects else 1.0,
+        ki_clamp=KI_CLAMP_CELL[0],
+        ki_proportional=KI_PROPORTIONAL[0] if "ki_copy" in effects else 0.0,
+        ki_degeneration=KI_DEGENERATION[0] if "ki_copy" in effects else 0.0,
         slow_rate=figures["gm_ota"] / figures["c_a"] if "slow_loop" in effects else 0.0,
     )
 
@@ -464,8 +476,16 @@ def ideal(k_p, k_i, tau, clamped=False):
     return Loop(k_p=k_p, k_i=k_i, gate=tau, ki_floor=KI_FLOOR[0] if clamped else 1.0, gate_capacitance=True)
 
 
+def tail_scale(current, floor, clamp, proportional, degeneration):
+    """K_I over its value at the clamp: the tail in clamps, through the source resistors.
+    Each argument may be an array of lanes; a proportional current of 0 leaves that part out."""
+    tail = np.minimum(1.0, np.maximum(floor, current / clamp))
+    tail = tail + np.where(proportional > 0, current / np.where(proportional > 0, proportional, 1.0), 0.0)
+    return tail * (1 + degeneration) / (1 + degeneration * tail)
+
+
 def ki_scale(loop, pass_current):
-    return min(1.0, max(loop.ki_floor, pass_current / KI_CLAMP))
+    return float(tail_scale(pass_current, loop.ki_floor, loop.ki_clamp, loop.ki_proportional, loop.ki_degeneration))
 
 
 # SMALL-SIGNAL LOOP
@@ -561,7 +581,8 @@ def transient(device, loops, c_load, stop=STEP_STOP, step=TIME_STEP, load=load_c
     c_load = np.broadcast_to(np.asarray(c_load, float), (lanes,))
     k_p = np.array([loop.k_p for loop in loops])
     k_i = np.array([loop.k_i for loop in loops])
-    floor = np.array([loop.ki_floor for loop in loops])
+    tails = [np.array([getattr(loop, name) for loop in loops])
+             for name in ("ki_floor", "ki_clamp", "ki_proportional", "ki_degeneration")]
     lag = np.array([loop.divider_lag for loop in loops])
     lag_on = lag > 0
     lag_rate = np.where(lag_on, 1 / np.where(lag_on, lag, 1.0), 0.0)
@@ -592,7 +613,7 @@ def transient(device, loops, c_load, stop=STEP_STOP, step=TIME_STEP, load=load_c
         tau_cf = poles(cf_keys, cf_values, copy)
         sensed = np.where(lag_on, fb, vout)
         path = np.where(cf_on, proportional, k_p * error)
-        scale = np.minimum(np.maximum(copy / KI_CLAMP, floor), 1.0)
+        scale = tail_scale(copy, *tails)
         return np.array([
             (current - vout / R_DIVIDER - load(t)) / c_load,
             (integral + path - vg) / tau_gate,
@@ -802,7 +823,8 @@ def report(tables, results):
         "## Prediction from the cell figures",
         "",
         "Every effect is on: the C_f input's pole, the divider's lag on the integral path, the gate-path delay "
-        "and K_I following the sense copy's current (K_I clamped and floored), and the slow loop. The worst "
+        "and K_I following the sense copy's current (the cell's tails: clamped part, floor and unclamped part, "
+        "through the pairs' source resistors), and the slow loop. The worst "
         "margin is taken over the loads of the mode with 50 and 150 pF, with the loop broken at the pass gate "
         "and at VA. Low-power mode has no droop row. "
         f"The lowest margin is {lowest['margin']:.1f}° ({where(lowest)}, {lowest_mode}), and the largest droop "
@@ -854,7 +876,7 @@ def report(tables, results):
             f"| {scientific(figures['g_f'] * FB_RATIO / figures['c_m'], 2)} | {delays['fast']} | {delays['low_power']} "
             f"| {figures['divider_lag'] * 1e9:g} | {figures['c_a'] * 1e12:g} | {figures['gm_ota'] * 1e6:g} |")
     sources = sorted({source for corner in CORNERS for _, source in CELL_FIGURES[corner].values()})
-    lines += ["", "Sources of the entries:", ""] + [f"- {source}" for source in sources + [KI_FLOOR[1]]]
+    lines += ["", "Sources of the entries:", ""] + [f"- {source}" for source in sources + [KI_FLOOR[1], KI_CLAMP_CELL[1], KI_PROPORTIONAL[1], KI_DEGENERATION[1]]]
     return "\n".join(lines) + "\n"
 
 

@@ -230,3 +230,24 @@ def test_cell_without_pass_devices_fails(tmp_path):
     cell.write_text(".subckt ramrail_pass VIN VSS VG VOUT\nXC0 VOUT VSS cap_cmim w=57.7u l=57.7u\n.ends\n")
     with pytest.raises(RuntimeError):
         loop_design.pass_instances(cell)
+
+
+# K_I AGAINST LOAD
+def test_plan_tail_law_is_clamped_and_floored():
+    loop = loop_design.Loop(k_p=2.0, k_i=3e7, gate=1e-9, ki_floor=0.05)
+    assert loop_design.ki_scale(loop, 0.0) == pytest.approx(0.05)
+    assert loop_design.ki_scale(loop, 0.5e-4) == pytest.approx(0.5e-4 / 1.05e-4)
+    assert loop_design.ki_scale(loop, 1e-2) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("current, tail", [(0.0, 0.05), (1e-4, 0.5), (2.5e-4, 1.25), (1e-2, 11.0)])
+def test_cell_tail_law_through_source_resistors(current, tail):
+    loop = loop_design.Loop(k_p=2.0, k_i=3e7, gate=1e-9, ki_floor=0.05, ki_clamp=2.5e-4,
+                            ki_proportional=1e-3, ki_degeneration=0.39)
+    assert loop_design.ki_scale(loop, current) == pytest.approx(tail * 1.39 / (1 + 0.39 * tail), rel=1e-9)
+
+
+def test_tail_law_takes_lanes_of_their_own():
+    scale = loop_design.tail_scale(np.array([1e-2, 1e-2]), np.array([0.05, 0.05]), np.array([1.05e-4, 2.5e-4]),
+                                   np.array([0.0, 1e-3]), np.array([0.0, 0.39]))
+    assert scale == pytest.approx([1.0, 11 * 1.39 / (1 + 0.39 * 11)], rel=1e-9)

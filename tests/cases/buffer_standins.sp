@@ -94,6 +94,8 @@ ryr YR VSS 1meg
 rtd TD VSS 1meg
 rtp TP VSS 1meg
 rtns TNS VSS 1meg
+rtpb TPB VSS 1meg
+rtnsb TNSB VSS 1meg
 rhq HQ VSS 1meg
 rtq TQ VSS 1meg
 

@@ -12,4 +12,4 @@ At no load the summing mirror (XMML, XMMR, 100/0.45 um) carries a few microamper
 3. The larger pull of that note does not act in regulation and leaves both ratios as they are.
 
 ## Status
-Open. Meeting a quarter needs about sixteen times the area in the mirror and the copy's chain, or an addition of the copy's current that cannot leave a net current on the integrating node, which the present loop does not have. The project rows summing_offset_ratio and summing_net_ratio stay in signoff/pending.
+At 10 mA the tails now follow the copy without a clamp (note "A load step latches the pass gate at ground"), so the net current there is 0.02 to 0.23 of the tail in the tt samples that reach 10 mA, and no sample loses the rail at full load or holds the gate at ground. The offset at no load against the floor, and at light load against the tails, is not changed: half of the summing bench's six samples at tt find no operating point at no load. Meeting a quarter there needs about sixteen times the area in the mirror, the top sources and the light-load branch, or smaller currents in them at light load. The project rows summing_offset_ratio and summing_net_ratio stay in signoff/pending, the second because its bench stops at no load in those samples.

@@ -42,31 +42,31 @@ The worst margin is taken over no load, 5 uA, 20 uA, 0.1, 1 and 10 mA with 50 an
 
 ## Prediction from the cell figures
 
-Every effect is on: the C_f input's pole, the divider's lag on the integral path, the gate-path delay and K_I following the sense copy's current (K_I clamped and floored), and the slow loop. The worst margin is taken over the loads of the mode with 50 and 150 pF, with the loop broken at the pass gate and at VA. Low-power mode has no droop row. The lowest margin is 33.2° (fast-cold, 0.1 mA, 150 pF, gate, fast mode), and the largest droop is 202 mV (slow-hot).
+Every effect is on: the C_f input's pole, the divider's lag on the integral path, the gate-path delay and K_I following the sense copy's current (the cell's tails: clamped part, floor and unclamped part, through the pairs' source resistors), and the slow loop. The worst margin is taken over the loads of the mode with 50 and 150 pF, with the loop broken at the pass gate and at VA. Low-power mode has no droop row. The lowest margin is 41.7° (fast, no load, 150 pF, gate, fast mode), and the largest droop is 196 mV (slow-hot).
 
 | corner | mode | K_P | K_I (1/s) | droop (mV) | worst margin | where | highest fast crossover | lowest fast crossover | slow crossover | cell figures |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | fast | 1.375 | 3.69e7 | 162 | 34.6° | tt, 0.1 mA, 150 pF, gate | 138 MHz (10 mA, 50 pF) | 236 kHz (no load, 150 pF) | 27.1 kHz to 27.5 kHz | cell sizes, OTA bench, gate path from plan targets |
-| tt | low-power | 1.375 | 3.69e7 | none | 39.5° | tt, 0.1 mA, 150 pF, gate | 39.8 MHz (1 mA, 50 pF) | 235 kHz (no load, 150 pF) | 27.1 kHz to 27.5 kHz | cell sizes, OTA bench, gate path from plan targets |
-| slow | fast | 1.375 | 2.06e7 | 180 | 48.7° | slow, 0.1 mA, 150 pF, gate | 138 MHz (10 mA, 50 pF) | 219 kHz (no load, 150 pF) | 24.7 kHz to 25.1 kHz | cell sizes, OTA bench, gate path from plan targets |
-| slow | low-power | 1.375 | 2.06e7 | none | 53.3° | slow, 0.1 mA, 150 pF, gate | 41.1 MHz (1 mA, 50 pF) | 219 kHz (no load, 150 pF) | 24.7 kHz to 25.1 kHz | cell sizes, OTA bench, gate path from plan targets |
-| fast | fast | 1.375 | 3e7 | 185 | 36.9° | fast, 0.1 mA, 150 pF, gate | 132 MHz (10 mA, 50 pF) | 186 kHz (no load, 150 pF) | 28.7 kHz to 29.3 kHz | cell sizes, OTA bench, gate path from plan targets |
-| fast | low-power | 1.375 | 3e7 | none | 41.0° | fast, 0.1 mA, 150 pF, gate | 36.4 MHz (1 mA, 50 pF) | 186 kHz (no load, 150 pF) | 28.7 kHz to 29.3 kHz | cell sizes, OTA bench, gate path from plan targets |
-| slow-hot | fast | 1.375 | 2.38e7 | 202 | 41.8° | slow-hot, 0.1 mA, 150 pF, gate | 118 MHz (10 mA, 50 pF) | 171 kHz (no load, 150 pF) | 27.7 kHz to 28.4 kHz | cell sizes, OTA bench, gate path from plan targets |
-| slow-hot | low-power | 1.375 | 2.38e7 | none | 45.6° | slow-hot, 0.1 mA, 150 pF, gate | 35.3 MHz (1 mA, 50 pF) | 171 kHz (no load, 150 pF) | 27.7 kHz to 28.4 kHz | cell sizes, OTA bench, gate path from plan targets |
-| fast-cold | fast | 1.375 | 4.06e7 | 150 | 33.2° | fast-cold, 0.1 mA, 150 pF, gate | 147 MHz (10 mA, 50 pF) | 264 kHz (no load, 150 pF) | 25.5 kHz to 25.8 kHz | cell sizes, OTA bench, gate path from plan targets |
-| fast-cold | low-power | 1.375 | 4.06e7 | none | 38.5° | fast-cold, 0.1 mA, 150 pF, gate | 42 MHz (1 mA, 50 pF) | 264 kHz (no load, 150 pF) | 25.5 kHz to 25.8 kHz | cell sizes, OTA bench, gate path from plan targets |
+| tt | fast | 1.375 | 2.62e7 | 164 | 44.0° | tt, no load, 150 pF, gate | 137 MHz (10 mA, 50 pF) | 240 kHz (no load, 150 pF) | 27.1 kHz to 27.5 kHz | cell sizes, OTA bench, gate path from plan targets |
+| tt | low-power | 1.375 | 2.62e7 | none | 44.3° | tt, no load, 150 pF, gate | 39.6 MHz (1 mA, 50 pF) | 240 kHz (no load, 150 pF) | 27.1 kHz to 27.5 kHz | cell sizes, OTA bench, gate path from plan targets |
+| slow | fast | 1.375 | 1.5e7 | 163 | 53.4° | slow, 1 mA, 50 pF, gate | 137 MHz (10 mA, 50 pF) | 222 kHz (no load, 150 pF) | 24.7 kHz to 25.1 kHz | cell sizes, OTA bench, gate path from plan targets |
+| slow | low-power | 1.375 | 1.5e7 | none | 58.8° | slow, 1 mA, 50 pF, gate | 41 MHz (1 mA, 50 pF) | 222 kHz (no load, 150 pF) | 24.7 kHz to 25.1 kHz | cell sizes, OTA bench, gate path from plan targets |
+| fast | fast | 1.375 | 2.19e7 | 187 | 41.7° | fast, no load, 150 pF, gate | 131 MHz (10 mA, 50 pF) | 191 kHz (no load, 150 pF) | 28.6 kHz to 29.3 kHz | cell sizes, OTA bench, gate path from plan targets |
+| fast | low-power | 1.375 | 2.19e7 | none | 41.9° | fast, no load, 150 pF, gate | 36.3 MHz (1 mA, 50 pF) | 191 kHz (no load, 150 pF) | 28.6 kHz to 29.3 kHz | cell sizes, OTA bench, gate path from plan targets |
+| slow-hot | fast | 1.375 | 1.75e7 | 196 | 46.4° | slow-hot, no load, 150 pF, gate | 117 MHz (10 mA, 50 pF) | 177 kHz (no load, 150 pF) | 27.6 kHz to 28.4 kHz | cell sizes, OTA bench, gate path from plan targets |
+| slow-hot | low-power | 1.375 | 1.75e7 | none | 46.6° | slow-hot, no load, 150 pF, gate | 35.2 MHz (1 mA, 50 pF) | 176 kHz (no load, 150 pF) | 27.6 kHz to 28.4 kHz | cell sizes, OTA bench, gate path from plan targets |
+| fast-cold | fast | 1.375 | 2.81e7 | 153 | 45.5° | fast-cold, no load, 150 pF, gate | 145 MHz (10 mA, 50 pF) | 267 kHz (no load, 150 pF) | 25.5 kHz to 25.8 kHz | cell sizes, OTA bench, gate path from plan targets |
+| fast-cold | low-power | 1.375 | 2.81e7 | none | 45.8° | fast-cold, no load, 150 pF, gate | 41.9 MHz (1 mA, 50 pF) | 267 kHz (no load, 150 pF) | 25.5 kHz to 25.8 kHz | cell sizes, OTA bench, gate path from plan targets |
 
 ## Effects added in turn, slow-hot crossing, fast mode
 
 | effects | droop (mV) | worst margin | where | cell figures |
 |---|---|---|---|---|
-| none (one pole at its 10 mA value) | 200 | 13.4° | slow-hot, no load, 150 pF, gate | cell sizes, OTA bench, gate path from plan targets |
-| C_f input pole | 199 | 13.4° | slow-hot, no load, 150 pF, gate | cell sizes, OTA bench, gate path from plan targets |
-| C_f input pole, divider lag | 206 | 12.8° | slow-hot, no load, 150 pF, gate | cell sizes, OTA bench, gate path from plan targets |
-| C_f input pole, divider lag, gate delay follows the load | 203 | 11.9° | slow-hot, no load, 150 pF, gate | cell sizes, OTA bench, gate path from plan targets |
-| C_f input pole, divider lag, gate delay follows the load, K_I follows the sense copy | 203 | 42.1° | slow-hot, 0.1 mA, 150 pF, gate | cell sizes, OTA bench, gate path from plan targets |
-| C_f input pole, divider lag, gate delay follows the load, K_I follows the sense copy, slow loop | 202 | 41.8° | slow-hot, 0.1 mA, 150 pF, gate | cell sizes, OTA bench, gate path from plan targets |
+| none (one pole at its 10 mA value) | 227 | 15.6° | slow-hot, no load, 150 pF, gate | cell sizes, OTA bench, gate path from plan targets |
+| C_f input pole | 227 | 15.7° | slow-hot, no load, 150 pF, gate | cell sizes, OTA bench, gate path from plan targets |
+| C_f input pole, divider lag | 232 | 15.1° | slow-hot, no load, 150 pF, gate | cell sizes, OTA bench, gate path from plan targets |
+| C_f input pole, divider lag, gate delay follows the load | 230 | 14.3° | slow-hot, no load, 150 pF, gate | cell sizes, OTA bench, gate path from plan targets |
+| C_f input pole, divider lag, gate delay follows the load, K_I follows the sense copy | 196 | 52.0° | slow-hot, no load, 150 pF, gate | cell sizes, OTA bench, gate path from plan targets |
+| C_f input pole, divider lag, gate delay follows the load, K_I follows the sense copy, slow loop | 196 | 46.4° | slow-hot, no load, 150 pF, gate | cell sizes, OTA bench, gate path from plan targets |
 
 ## Cell figures (cell sizes, OTA bench, gate path from plan targets)
 
@@ -74,24 +74,27 @@ A gate-path delay is the output stage's pole plus the C_f input's pole at that p
 
 | corner | C_f (pF) | C_M (pF) | g_f (uS) | K_I (1/s) | gate path, fast, at 0.1, 1, 10 mA (ns) | gate path, low power, at 0.1, 1 mA (ns) | divider lag (ns) | C_A (pF) | gm_OTA (uS) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.1 | 0.8 | 59 | 3.69e7 | 6, 2.5, 0.7 | 2, 2 | 3 | 8.9 | 1.52 |
-| slow | 1.1 | 0.8 | 33 | 2.06e7 | 6, 2.5, 0.7 | 2, 2 | 3 | 8.9 | 1.4 |
-| fast | 1.1 | 0.8 | 48 | 3e7 | 6, 2.5, 0.7 | 2, 2 | 3 | 8.9 | 1.61 |
-| slow-hot | 1.1 | 0.8 | 38 | 2.38e7 | 6, 2.5, 0.7 | 2, 2 | 3 | 8.9 | 1.56 |
-| fast-cold | 1.1 | 0.8 | 65 | 4.06e7 | 6, 2.5, 0.7 | 2, 2 | 3 | 8.9 | 1.43 |
+| tt | 1.1 | 0.8 | 42 | 2.62e7 | 6, 2.5, 0.7 | 2, 2 | 3 | 8.9 | 1.52 |
+| slow | 1.1 | 0.8 | 24 | 1.5e7 | 6, 2.5, 0.7 | 2, 2 | 3 | 8.9 | 1.4 |
+| fast | 1.1 | 0.8 | 35 | 2.19e7 | 6, 2.5, 0.7 | 2, 2 | 3 | 8.9 | 1.61 |
+| slow-hot | 1.1 | 0.8 | 28 | 1.75e7 | 6, 2.5, 0.7 | 2, 2 | 3 | 8.9 | 1.56 |
+| fast-cold | 1.1 | 0.8 | 45 | 2.81e7 | 6, 2.5, 0.7 | 2, 2 | 3 | 8.9 | 1.43 |
 
 Sources of the entries:
 
-- cells/ramrail_buffer.sp: PMOS pair alone at 1.75 V, weak inversion at 100 C
-- cells/ramrail_buffer.sp: PMOS pair alone at the 2 uA clamp, the NMOS tail has no headroom at 1.75 V and 0 C
+- cells/ramrail_buffer.sp: PMOS pair alone at 1.75 V, weak inversion at 100 C, over 1 + a
+- cells/ramrail_buffer.sp: PMOS pair alone at the 2 uA clamp, over 1 + a; the NMOS tail has no headroom at 1.75 V and 0 C
 - cells/ramrail_buffer.sp: XCF, 27 um square MIM
 - cells/ramrail_buffer.sp: XCMP and XCMN, 0.4 pF each
-- cells/ramrail_buffer.sp: both pairs in weak inversion at the 2 uA clamp at 0 C
-- cells/ramrail_buffer.sp: both pairs in weak inversion at the 2 uA clamp, I/(2 n UT) each
-- cells/ramrail_buffer.sp: both pairs in weak inversion at the 2 uA clamp, I/(2 n UT) each at 100 C
+- cells/ramrail_buffer.sp: both pairs in weak inversion at the 2 uA clamp at 0 C, over 1 + a
+- cells/ramrail_buffer.sp: both pairs in weak inversion at the 2 uA clamp, I/(2 n UT) each at 100 C, over 1 + a
+- cells/ramrail_buffer.sp: both pairs in weak inversion at the 2 uA clamp, I/(2 n UT) each, over 1 + a
 - cells/ramrail_ota.sp: 77 um square MIM
 - ota bench, mean of 30 samples
 - plan target: 2 ns at 1 mA, held at lighter loads, C_f input as in fast mode
 - plan target: 6, 2.5 and 0.7 ns at 0.1, 1 and 10 mA, of which the C_f input takes 1/wT + C_f/15 mS at 10 mA (fT 2.35 GHz) and the same share below
 - plan target: FBF, the fast divider tap, follows VOUT within a few ns
 - cells/ramrail_buffer.sp: XMTF, 0.1 uA against the 2 uA clamp
+- cells/ramrail_buffer.sp: XMTC 2:5 of the copy, clamped by XMTK at 2 uA
+- cells/ramrail_buffer.sp: XMTX, 1:10 of the copy, one clamp of tail a mA of pass current
+- cells/ramrail_buffer.sp: XMRP and XMRN, gm R/2 of a pair device at the clamp
