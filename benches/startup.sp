@@ -2,6 +2,7 @@ ramrail start-up from enable, after an EN cycle and after a MODE change
 .param powered=0 t_vin=1u vin_run={vdd} vddd_run={vddd} t_en=2u t_mode=1 mode_after={fast} code=16
 .param csram=100p iload_run=0 gate_low=0 gate_first=0
 .csparam mode_other={1 - fast}
+.csparam mode_run={fast}
 .csparam gate_run={gate_first}
 .include benches/inc/harness.inc
 .include cells/ramrail_ldo.sp
@@ -26,34 +27,46 @@ shold xdut.vg 0 hold 0 gate_hold
 .control
 save v(vout)
 set settle_node = vout
-set settle_window = 3u
+set settle_window = 5u
+set settle_flat_mv = 1
 set settles = ( )
 set overshoots = ( )
+* The mode as given, kept as text, since the case vddd_late alters fast and every csparam
+* follows it at the next reset.
+set mode_given = $&mode_run
+set mode_flipped = $&mode_other
 
 * CASES
 * Zero load with 100 pF of SRAM is the slowest to settle after an overshoot, zero load with
-* no SRAM the quickest to overshoot, and 1 mA is the trim load. Each run ends 25 us after
-* its event, which leaves 3 us of averaging after the 20 us limit and shows a miss of up to
-* 2 us as a figure. The EN cycle and the MODE change come 20 us after enable, where the
+* no SRAM the quickest to overshoot, and 1 mA, with and without SRAM, is the trim load.
+* In the case vddd_late VDDD arrives 4 us after VIN, MODE takes its level once VDDD is up
+* and EN rises 1 us later; with MODE high from time zero, above a VDDD still at ground,
+* the transient stopped with "timestep too small" at VIN in fast mode. Each run
+* ends 60 us after its event, and the final value is the average over its last 5 us,
+* where VOUT must move by no more than 1 mV; by then the slow loop (time constant at most
+* 7 us) has settled. The EN cycle and the MODE change come 20 us after enable, where the
 * first start must have settled.
 * The start from a gate at ground (gate_first = 1) runs alone, at zero load with 100 pF,
-* where VOUT has the least current to pull it down from VIN. It ends 60 us after enable,
-* since it misses the 20 us by more than 2 us, and a run whose last window has not settled
-* gives no figure (doc/notes, "Start with the gate at ground").
+* where VOUT has the least current to pull it down from VIN (doc/notes, "Start with the
+* gate at ground").
 if gate_run eq 1
   set cases = ( 4 )
 else
-  set cases = ( 1 2 3 5 6 )
+  set cases = ( 1 2 3 7 8 5 6 )
 end
 foreach case $cases
   alterparam csram = 0
   alterparam iload_run = 0
   alterparam gate_low = 0
+  alterparam t_en = 2u
+  alterparam t_vddd = 0
   alterparam t_en_off = 1
   alterparam t_en_on = 2
   alterparam t_mode = 1
+  alterparam fast = $mode_given
+  alterparam mode_after = $mode_given
   set settle_from = 2u
-  set settle_stop = 27u
+  set settle_stop = 62u
   if $case eq 1
     set case_name = noload
   end
@@ -69,7 +82,6 @@ foreach case $cases
     set case_name = gate_low
     alterparam csram = 100p
     alterparam gate_low = 1
-    set settle_stop = 62u
   end
   if $case eq 5
     set case_name = en_cycle
@@ -77,15 +89,30 @@ foreach case $cases
     alterparam t_en_off = 22u
     alterparam t_en_on = 27u
     set settle_from = 27u
-    set settle_stop = 52u
+    set settle_stop = 87u
   end
   if $case eq 6
     set case_name = mode
     alterparam iload_run = 1m
     alterparam t_mode = 22u
-    alterparam mode_after = $&mode_other
+    alterparam mode_after = $mode_flipped
     set settle_from = 22u
-    set settle_stop = 47u
+    set settle_stop = 82u
+  end
+  if $case eq 7
+    set case_name = load_1ma_sram
+    alterparam iload_run = 1m
+    alterparam csram = 100p
+  end
+  if $case eq 8
+    set case_name = vddd_late
+    alterparam iload_run = 1m
+    alterparam t_vddd = 4u
+    alterparam t_en = 6u
+    alterparam fast = 0
+    alterparam t_mode = 5u
+    set settle_from = 6u
+    set settle_stop = 66u
   end
   reset
   tran 20n $settle_stop
@@ -98,7 +125,10 @@ foreach case $cases
   let figure_value = $overshoot_mv
   .include benches/inc/figure.inc
   set settles = ( $settles $settle_us )
-  if $case le 3
+  if $case lt 5
+    set overshoots = ( $overshoots $overshoot_mv )
+  end
+  if $case gt 6
     set overshoots = ( $overshoots $overshoot_mv )
   end
 end
@@ -122,6 +152,8 @@ if gate_run eq 0
   alterparam csram = 0
   alterparam iload_run = 0
   alterparam gate_low = 0
+  alterparam t_en = 2u
+  alterparam t_vddd = 0
   alterparam t_mode = 1
   reset
   tran 20n 20u

@@ -26,11 +26,13 @@ XSW OUT HOLD INP VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.6
 
 * ARRIVAL
 * XRN copies the current of XM1, which the pair gives it only once FB is within about
-* 12 mV of INP and TAIL and DN have settled. It beats the 52 nA of XRP then, RDY
+* 65 mV of INP and TAIL and DN have settled. It beats the 17 nA of XRP then, RDY
 * falls and XTF charges TC at once. Waiting for DN keeps an unsettled OTA from
-* winding VA up at the release.
+* winding VA up at the release. The window is wide enough for the class-AB buffer's
+* offset, which holds FB 25 to 70 mV below VREF while VA is held, so the slow loop
+* starts once VOUT has arrived and the OTA has settled, and not at the timeout.
 XRN RDY DN VSS VSS sg13_hv_nmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; same as XM3
-XRP RPS IB VIN VIN sg13_hv_pmos w=0.5u l=12u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; 52 nA, 0.42 of the tail
+XRP RPS IB VIN VIN sg13_hv_pmos w=0.5u l=36u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; 17 nA, 0.14 of the tail, so FB counts as arrived within about 65 mV of INP
 XRS RDY TMO RPS VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; off once released
 XROFF RDY EN_H VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; RDY starts high
 XTF TC RDY VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; TC to VIN within a few ns

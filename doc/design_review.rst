@@ -586,6 +586,13 @@ Whether a row is met is reported by the bench named in it, not in this table.
      - Tails follow the copy unclamped, with degenerated pairs.
      - release_error (release.sp)
      - Yes
+   * - 40
+     - Start-up at the slow corner. The bench's final value was taken before
+       VOUT settled, and the hold on VA waited for its timeout.
+     - Misses startup
+     - Settled final value; wider arrival window.
+     - startup, startup_slow_hot (startup.sp)
+     - Yes
    * - M1
      - The first circuit's start-up bench compared with ``>`` inside a
        ``let``, which ngspice reads as output redirection. Its start-up

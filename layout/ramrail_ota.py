@@ -28,7 +28,7 @@ DEVICES = {
     "XND": ("nmosHV", 2, 10, "VSS", "VSS", "VSS"),
     "XMOFF": ("nmosHV", 1, 2, "ENB", "VSS", "OUT"),
     "XSW": ("nmosHV", 1, 0.45, "HOLD", "INP", "OUT"),
-    "XRP": ("pmosHV", 0.5, 12, "IB", "VIN", "RPS"),
+    "XRP": ("pmosHV", 0.5, 36, "IB", "VIN", "RPS"),
     "XRS": ("pmosHV", 1, 0.45, "TMO", "RPS", "RDY"),
     "XROFF": ("pmosHV", 1, 0.45, "EN_H", "VIN", "RDY"),
     "XTF": ("pmosHV", 1, 0.45, "RDY", "VIN", "TC"),

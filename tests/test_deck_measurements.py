@@ -122,6 +122,19 @@ def test_settle_never_settling_fails(tmp_path):
     settle_case(tmp_path, "ring").failed("settle_us", "overshoot_mv", "final_v")
 
 
+def test_settle_drifting_window_fails(tmp_path):
+    settle_case(tmp_path, "drift").failed("settle_us", "overshoot_mv", "final_v")
+
+
+def test_settle_drift_within_the_flatness_passes(tmp_path):
+    (settle,) = settle_case(tmp_path, "drift", edits=[("set settle_flat_mv = 1", "set settle_flat_mv = 10")]).passed("settle_us")
+    assert settle == pytest.approx(4.9, abs=0.05)
+
+
+def test_settle_without_a_flatness_fails(tmp_path):
+    settle_case(tmp_path, "overshoot", edits=[("set settle_flat_mv = 1\n", "")]).failed("settle_us", "overshoot_mv", "final_v")
+
+
 def test_settle_missing_node_fails(tmp_path):
     settle_case(tmp_path, "nonesuch").failed("settle_us", "overshoot_mv", "final_v")
 

@@ -5,7 +5,7 @@ import pytest
 from spice_run import CASES, bench_deck, edit, run_deck
 
 STANDIN = "startup_standin.sp"
-CASES_PRINTED = ("noload", "sram", "load_1ma", "en_cycle", "mode")
+CASES_PRINTED = ("noload", "sram", "load_1ma", "load_1ma_sram", "vddd_late", "en_cycle", "mode")
 
 
 def run_startup(tmp_path, standin_edits=(), **params):
@@ -18,7 +18,7 @@ def rise_us(tau_us, start, final):
     return tau_us * math.log(abs(final - start) / (0.02 * final))
 
 
-def first_start_us(tau_us, level=1.3, run_us=25.0, window_us=3.0):
+def first_start_us(tau_us, level=1.3, run_us=60.0, window_us=5.0):
     """The bench's figure for the first start: its final value is the average over the last
     window of the run, which a slow start has not quite reached."""
     tail = tau_us / window_us * (math.exp(-(run_us - window_us) / tau_us) - math.exp(-run_us / tau_us))
@@ -32,12 +32,28 @@ def first_start_us(tau_us, level=1.3, run_us=25.0, window_us=3.0):
 def test_settling_of_each_case(tmp_path):
     tau = 2.0
     names = [f"settle_{case}_us" for case in CASES_PRINTED]
-    noload, sram, load, cycle, mode, worst = run_startup(tmp_path).passed(*names, "settle_us")
+    noload, sram, load, load_sram, late, cycle, mode, worst = run_startup(tmp_path).passed(*names, "settle_us")
     first = rise_us(tau, 0.0, 1.3)
-    assert [noload, sram, load] == pytest.approx([first] * 3, rel=0.01)
+    assert [noload, sram, load, load_sram, late] == pytest.approx([first] * 5, rel=0.01)
     assert cycle == pytest.approx(rise_us(tau, 1.3 * math.exp(-5 / tau), 1.3), rel=0.01)
     assert mode == pytest.approx(rise_us(tau, 1.3, 1.2), rel=0.01)
-    assert worst == max(noload, sram, load, cycle, mode)
+    assert worst == max(noload, sram, load, load_sram, late, cycle, mode)
+
+
+def test_slow_start_is_measured_against_its_settled_value(tmp_path):
+    # With a time constant of 8 us VOUT is still 3% short 28 us after enable; against the
+    # settled value the start takes 8 us * ln(50), 31.3 us.
+    (settle,) = run_startup(tmp_path, sa_tau="8u").passed("settle_noload_us")
+    assert settle == pytest.approx(rise_us(8.0, 0.0, 1.3), rel=0.01)
+
+
+def test_late_vddd_delays_the_start(tmp_path):
+    # A stand-in whose level follows VDDD alone: VDDD ramps from 4 to 5 us and passes 0.6 V
+    # at 4.5 us, so VOUT enters the band 4.5 us + 2 us * ln(50) after time zero, 1.5 us
+    # before that counted from EN at 6 us. With VDDD on time the figure would be 2.3 us.
+    edits = [("bset SET VSS v = (v(EN, VSS) > 0.6)", "bset SET VSS v = (v(VDDD, VSS) > 0.6)")]
+    (late,) = run_startup(tmp_path, edits).passed("settle_vddd_late_us")
+    assert late == pytest.approx(rise_us(2.0, 0.0, 1.3) - 1.5, abs=0.05)
 
 
 def test_slower_start_lengthens_the_figure(tmp_path):
@@ -73,6 +89,11 @@ def test_normal_run_leaves_the_gate_case_out(tmp_path):
 # FAILURES
 def test_start_that_does_not_settle_fails(tmp_path):
     run_startup(tmp_path, sa_tau="20u").failed("settle_noload_us", "settle_us")
+
+
+def test_start_still_moving_in_the_window_fails(tmp_path):
+    # With 12 us VOUT is inside 2% for the last 5 us but still rises by 5 mV there.
+    run_startup(tmp_path, sa_tau="12u").failed("settle_noload_us", "settle_us")
 
 
 def test_missing_output_fails(tmp_path):

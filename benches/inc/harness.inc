@@ -8,7 +8,9 @@ rvin vin_s vin 0.1   ; supply wiring and bond, with the decoupling below
 cvin vin 0 10n   ; supply decoupling beside the macro, 1 ns with the wiring
 vvinc vinc_s 0 dc {powered*vin_run} pwl(0 {powered*vin_run} {t_vin} {vin_run})
 rvinc vinc_s vinc 10
-vvddd vddd_s 0 dc {powered*vddd_run} pwl(0 {powered*vddd_run} {t_vin} {vddd_run})
+* VDDD may arrive t_vddd after VIN; every bench but the start-up bench leaves it at 0.
+.param t_vddd=0
+vvddd vddd_s 0 dc {powered*vddd_run} pwl(0 {powered*vddd_run} {t_vin} {vddd_run}) td={t_vddd}
 rvddd vddd_s vddd 10
 
 * REFERENCE AND TESTER TARGET

@@ -34,7 +34,7 @@ The comparator and OTA offsets are taken without mismatch, since a single run at
 
 ## Results
 
-Every figure below comes from the schematic, in one `make crossings` run of the cells at commit a453b38, which are the cells this round of the design leaves.
+Every figure below comes from the schematic, in one `make crossings` run of the cells at commit a453b38. The OTA, the buffer and the level shifters have changed since, and the crossings have not been run on the present cells.
 
 | figure | slow_hot | fast_cold | slow_bcs | fast_wcs |
 |---|---|---|---|---|
@@ -69,7 +69,7 @@ The start-up bench gives no worst-case figure at any crossing, because its start
 | after an EN cycle | 17.9 | 13.2 | 10.1 | 8.9 | 12.7 | 9.6 | 15.9 | 13.3 |
 | after a MODE change | 6.2 | 9.1 | 0.10 | 0.21 | 1.9 | 2.5 | 0.31 | 5.7 |
 
-The largest overshoot of the first three cases is 51 mV (slow_bcs, low-power mode). With VDDD absent VOUT stays below 14 mV at every crossing.
+On those cells the largest overshoot of the first three cases is 51 mV (slow_bcs, low-power mode). With VDDD absent VOUT stays below 14 mV at every crossing.
 
 ## What fails at the crossings
 

@@ -9,7 +9,9 @@ The sense copy's current is added to both top nodes of the summing circuit and t
 ## Fix
 The tails now take a tenth of the copy's current with no clamp (XMTX), on top of the clamped part, so the pairs' range grows with the same current that sets the net current, 22 uA at 10 mA in place of 2 uA. To keep g_f from growing with the tail, each pair's sources are split onto two tail halves joined by a MOS resistor in triode (XMRP 26 kohm, XMRN 30 kohm at tt). g_f then tends to 2/R above the clamp, and in the loop-design script's weak-inversion estimate (`make loop`) it grows by 2.9 times from the clamp to 10 mA, where it would grow elevenfold without the resistors. The clamped part went from 1:2 to 2:5 of the copy, so that the tail at no load, and with it K_I there, stays as it was.
 
-The mismatch draws move with every change of the netlist, and in the first draw of the new buffer the old start-up pull left sample 5 off at every corner of the trim bench. That pull gave 61 nA at 1.75 V, ss and 0 C, because it needed two PMOS thresholds below VIN. It was replaced by 2 uA from the fast bias into XR, switched by a detector that releases it once VOUT passes one NMOS threshold. A pull of that size had latched the gate low before (note "Slow-corner mismatch sample 5 does not start"), which the unclamped tails now prevent.
+The stability bench covers no load and full load. A dev run of it with the load set to 0.1 mA, where the clamped part is still rising (fast mode, extracted OTA and buffer, signoff sim at the three corners), read 68.6 to 74.4 deg at the gate probe with 0 and 100 pF of SRAM.
+
+The mismatch draws move with every change of the netlist, and in the first draw of the new buffer the old start-up pull left sample 5 off at every corner of the trim bench. That pull gave 61 nA at 1.75 V, ss and 0 C, because it needed two PMOS thresholds below VIN. It was replaced by the buffer's bias current into XR, 2 uA in fast mode and 0.5 uA in low-power mode, switched by a detector that releases it once VOUT passes one NMOS threshold. A strong pull had latched the gate low before (note "Slow-corner mismatch sample 5 does not start"), which the unclamped tails now prevent. The first pull, 2 uA in both modes, started every sample, but at 1 mA in low-power mode VOUT overshot by 225 to 548 mV at the three corners (start-up bench in the clean-clone CI run of commit a9dff4f), because the pull held the gate near ground until its release and the low-power output stage then took microseconds to bring it back. At 0.5 uA in both modes those cases overshot by 0.5 to 3.1 mV, and at 1 uA the slow corner still by 252 mV (signoff sim of the start-up bench in low-power mode), but in fast mode fast sample 2 of the trim bench then held VOUT at ground for 34 us after enable with VG near 1.54 V, against the summing circuit's offset, and VOUT then rose to VIN before the loop took it back (signoff sim of the trim bench, extracted). The pull therefore follows the buffer's bias current, which is 2 uA in fast mode and 0.5 uA in low-power mode.
 
 ## Attempts
 Each is a run of the signoff benches named, at the corners named.

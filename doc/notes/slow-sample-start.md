@@ -14,4 +14,4 @@ Each is a start-up transient of the regulator with 1 mA at the slow corner with 
 3. A PMOS cascode between the copy and the sense diode, its gate one VSG below VOUT, so that the copy sees the pass device's drain voltage: VOUT reached 1.1995 V at 25 us in fast mode and 1.1998 V at 40 us in low-power mode. In the summing bench at tt, though, sample 8 then latched with VG at 18 mV and the no-load offset ratios stayed between 0.17 and 1.95, so it was not carried to the other 35 trim runs and not kept.
 
 ## Status
-Fixed by the unclamped tails and the 2 uA start-up pull of the note "A load step latches the pass gate at ground", with which attempt 2 no longer leaves the gate low. The mismatch draws of the new buffer are not those of this note's sample 5, and the trim rows trim_after and trim_after_lp are met at every corner and sample in the CI run named in the README.
+Fixed by the unclamped tails and the start-up pull of the note "A load step latches the pass gate at ground", with which attempt 2 no longer leaves the gate low. The mismatch draws of the new buffer are not those of this note's sample 5, and the trim rows trim_after and trim_after_lp are met at every corner and sample in the CI run named in the README.
