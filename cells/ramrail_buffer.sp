@@ -98,12 +98,11 @@ XMIN1 YR INP TNS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMIN2 YL INN TNSB VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; matched to XMIN1
 
 * START-UP PULL
-* While VOUT is below an NMOS threshold, the buffer's bias current enters XR and pulls VG
-* down, so the regulator starts wherever the summing circuit's offset exceeds the tails'
-* floor. Once the gate is down the copy's current raises the tails, and the pairs hold the
-* gate from there.
+* While VOUT is below an NMOS threshold, 2 uA enter XR and pull VG down, so the regulator
+* starts wherever the summing circuit's offset exceeds the tails' floor. Once the gate is
+* down the copy's current raises the tails, and the pairs hold the gate from there.
 XMSUE SUE ENB VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; enable
-XMSUI SUI IB SUE VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 1:1 with XMPB, 2 uA in fast mode, 0.5 uA in low-power mode, where 2 uA overshot by 0.5 V at 1 mA
+XMSUI SUI IBF SUE VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 1:1 with XMPF, 2 uA in both modes
 XMSUS SUI SUD XR VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; switch into XR, gate below its source in regulation
 XMSDP SUD IBF SUE VIN sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; detector load, 1:10 with XMPF, 0.2 uA in regulation
 XMSDN SUD VOUT VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; takes SUD low once VOUT passes about one NMOS threshold

@@ -15,23 +15,23 @@ Ramrail is a capacitor-less low-dropout regulator in IHP SG13G2 for the 1.200 V 
  VTRIM ─► latched comparator ─► CMP ─► trim logic (VDDD) ─► CODE[4:0] ─► level shifters ─► tap tree
 ```
 
-Two loops share the pass device. The fast loop is the class-AB buffer: its input pairs compare FBF with VA and integrate the difference on the Miller capacitors (K_I), and C_f feeds the derivative of VOUT into the same integrator (K_P = C_f/C_M). The slow loop is the OTA, which moves VA until FB equals VREF and so sets the DC value. A sense copy of the pass device (two fingers of the pass array) biases the summing circuit, the mesh reference and the input tails, so the gate path speeds up with the load. The input tails take four tenths of the copy's current up to a clamp reached at 0.25 mA, with a floor of 5% of the clamp, so K_I falls towards no load. A tenth of the copy's current adds to the tails without a clamp, so the pairs can always steer more than the copy's chain leaves on the integrating node, and a MOS resistor between each pair's two sources holds g_f near 2/R as the tail grows. While VOUT is below an NMOS threshold, a start-up pull of the buffer's bias current (2 uA in fast mode, 0.5 uA in low-power mode) brings the gate down. The OTA holds VA at VREF after enable until FB has come within about 65 mV of VREF and its own nodes have settled, or until a timeout.
+Two loops share the pass device. The fast loop is the class-AB buffer: its input pairs compare FBF with VA and integrate the difference on the Miller capacitors (K_I), and C_f feeds the derivative of VOUT into the same integrator (K_P = C_f/C_M). The slow loop is the OTA, which moves VA until FB equals VREF and so sets the DC value. A sense copy of the pass device (two fingers of the pass array) biases the summing circuit, the mesh reference and the input tails, so the gate path speeds up with the load. The input tails take four tenths of the copy's current up to a clamp reached at 0.25 mA, with a floor of 5% of the clamp, so K_I falls towards no load. A tenth of the copy's current adds to the tails without a clamp, so the pairs can always steer more than the copy's chain leaves on the integrating node, and a MOS resistor between each pair's two sources holds g_f near 2/R as the tail grows. While VOUT is below an NMOS threshold, a start-up pull of 2 uA brings the gate down. The OTA holds VA at VREF after enable until FB has come within about 65 mV of VREF and its own nodes have settled, or until a timeout.
 
 The loop was sized first in sizing/loop_design.py (`make loop`), which repeats the plan's ideal-controller study on the kit's sweep of the pass device and then adds the C_f input's pole, the divider lag, a gate delay that follows the load, the clamped K_I and the slow loop. Its typical-corner table lands within 5.5% of the plan's droop figures and within 1 to 2 degrees of its margins (sizing/tables/loop_design.md, generated). With the cells' own C_f, C_M, g_f, C_A and gm_OTA, and with the plan's gate-path targets in place of measured delays, it predicts (model, from a run of `make loop` on the committed script):
 
 | corner | droop, fast mode | worst margin, fast mode | worst margin, low-power mode | slow-loop crossover |
 |---|---|---|---|---|
-| tt | 162 mV | 34.6° (0.1 mA, 150 pF) | 39.5° (0.1 mA, 150 pF) | 27 kHz |
-| slow | 180 mV | 48.7° | 53.3° | 25 kHz |
-| fast | 185 mV | 36.9° | 41.0° | 29 kHz |
-| slow-hot crossing | 202 mV | 41.8° | 45.6° | 28 kHz |
-| fast-cold crossing | 150 mV | 33.2° | 38.5° | 26 kHz |
+| tt | 164 mV | 44.0° (no load, 150 pF) | 44.3° (no load, 150 pF) | 27 kHz |
+| slow | 163 mV | 53.4° (1 mA, 50 pF) | 58.8° (1 mA, 50 pF) | 25 kHz |
+| fast | 187 mV | 41.7° (no load, 150 pF) | 41.9° (no load, 150 pF) | 29 kHz |
+| slow-hot crossing | 196 mV | 46.4° (no load, 150 pF) | 46.6° (no load, 150 pF) | 28 kHz |
+| fast-cold crossing | 153 mV | 45.5° (no load, 150 pF) | 45.8° (no load, 150 pF) | 26 kHz |
 
 The script takes the plan's 6, 2.5 and 0.7 ns of gate-path delay at 0.1, 1 and 10 mA, and 2 ns at 1 mA in low-power mode. The gatepath bench now measures the path from VOUT through C_f to VG with the regulator loop open and reads its phase at 10 MHz as a delay (extracted OTA and buffer, in the CI run named under Results): 3.9 to 4.6 ns at 0.1 mA, 6.8 to 8.4 ns at 1 mA, 6.6 to 8.2 ns at 10 mA and 9.9 to 11.4 ns at 1 mA in low-power mode, with a gain of 2.2 to 2.3 at 10 mA where K_P is 1.4. The path is not flat there: the sense copy's own loop lifts it near 2.5 MHz, and in one dev run of the bench on the schematic with the copy's drain held apart above 1 MHz the tt figures fell to 4.6, 3.4 and 1.5 ns (doc/notes, "Gate path slower than the plan"). Read as pure delays, 6.6 ns at the 94 to 123 MHz crossover of the 10 mA cases with no SRAM would leave no margin, while those cases keep 35.7 deg or more, so the figures are not fed to the script. The transistors' figures stand beside the script's predictions in the results below.
 
 ## Results
 
-Every figure comes from one `signoff run` of each configuration in signoff/ on the cells, layouts and benches committed beside this README, over every corner and mismatch sample of the row unless the row names fewer. The OTA and the class-AB buffer are simulated from their extracted layouts (Magic's wiring capacitance, each device's fingers joined again) and the other blocks from their schematics (the kit's models, junction areas and estimated wire loads), so every figure of the regulator's table is one of that mix, marked "extracted OTA and buffer". signoff's own table calls these figures "on the schematic". The block rows ota_offset and buffer_phase_margin are also run on each block alone. The loop-design script's prediction is given beside the rows it predicts.
+The figures in the tables and paragraphs of this section come from one `signoff run` of each configuration in signoff/, in the clean-clone CI run of commit e2b3c35 named at the end of this section, over every corner and mismatch sample of the row unless the row names fewer. That circuit is an earlier one: its input tails did not yet follow the sense copy, its start-up pull was the older one and the OTA's arrival window was 12 mV, so the figures do not describe the cells beside this README. signoff/pending gives the figure of every unmet row on the present cells, with the run it comes from. The OTA and the class-AB buffer are simulated from their extracted layouts (Magic's wiring capacitance, each device's fingers joined again) and the other blocks from their schematics (the kit's models, junction areas and estimated wire loads), so every figure of the regulator's table is one of that mix, marked "extracted OTA and buffer". signoff's own table calls these figures "on the schematic". The block rows ota_offset and buffer_phase_margin are also run on each block alone. The loop-design script's prediction is given beside the rows it predicts.
 
 | row | limit | figure (extracted OTA and buffer) | loop-design prediction (model) | bench |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ Every figure comes from one `signoff run` of each configuration in signoff/ on t
 | classab_phase_margin | ≥ 45 deg | 51.6 to 71.9 deg | | classab_loop |
 | classab_bias, classab_minimum | 0.6 to 1.6, ≥ 0.25 | 1.12 to 1.34, 0.41 to 0.51 | | classab |
 | mode_ratio, bias_startup | 3.6 to 4.4, ≤ 5 us | 3.94, 1.76 us | | bias |
-| startup, EN to 2 %, no load with 0 and 100 pF, 1 mA, EN cycle and MODE change | ≤ 20 us | 9.6 to 18.3 us | | startup |
+| startup, EN to 2 %, no load with 0 and 100 pF, 1 mA, EN cycle and MODE change | ≤ 20 us | 9.6 to 18.3 us, against a final value taken before VOUT had settled | | startup |
 | ota_offset, sigma of 30 samples (extracted OTA alone) | ≤ 3.75 mV | 1.18 mV (1.53 mV on the schematic) | | ota |
 | noise, 100 Hz to 100 kHz at 10 mA (stretch), estimate from .noise | ≤ 60 uVrms | 684 (fast) to 1088 uVrms (slow) (not met) | | noise |
 
@@ -65,6 +65,8 @@ The project's own rows in signoff/ramrail.toml hold the plan's checks that the s
 | sense_loop_gain, peak gain of the sense copy's own loop (stretch) | ≤ 0 dB | -6.1 and -5.6 dB at fast and tt, no crossover; no operating point at slow | sense_loop |
 | gate_delay_0p1ma, _1ma, _10ma, _1ma_lp, gate path's phase at 10 MHz as a delay (stretch) | 6, 2.5, 0.7, 2 ns | 3.9 to 4.6, 6.8 to 8.4, 6.6 to 8.2, 9.9 to 11.4 ns | gatepath |
 | gate_gain_10ma, ground_current_10ma (stretch) | none | 2.2 to 2.3, 1.08 to 1.18 mA | gatepath |
+
+Start-up on the present cells: the start-up bench now takes the final value over the last 5 us of a run that ends 60 us after each event. In a signoff sim of the bench on these cells (OTA and buffer extracted), the first starts at tt and slow settle within 17.8 us (slow, low-power mode, 1 mA), and at the slow-hot crossing in low-power mode at 1 mA within 20.3 to 20.4 us (startup_slow_hot, not met). At start-up in low-power mode with a load and no SRAM capacitance, VOUT overshoots towards VIN before it settles: by 0.52 to 0.54 V at 1 mA at tt and slow in the same run, and by 0.14 V with 100 pF of SRAM at the slow-hot crossing.
 
 The slow loop crosses at 19 to 32 kHz with 76 to 84 deg of margin at the VA probe in every case of the stability bench, against 25 to 29 kHz from the loop-design script, and its time constant at 1 mA is at most 6.0 us, so the search waits SETTLE = 35 cycles of the 1 MHz clock and the trim range bench holds each code for 35 us. FB, the rppd tap that feeds the OTA, takes 225 to 287 ns to half of a VOUT edge and 616 to 756 ns to 90 % (divider_lag, a schematic block in the same run). The summing circuit's offset is the common cause of the open rows other than droop and phase_margin: with VG at VIN the input tails run at their 0.1 uA floor and cannot pull VG down against it, and at 10 mA the mismatch of the sense copy's chain exceeds the clamped tail (doc/notes, "Summing circuit offset against the input tails").
 

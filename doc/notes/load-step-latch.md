@@ -11,7 +11,9 @@ The tails now take a tenth of the copy's current with no clamp (XMTX), on top of
 
 The stability bench covers no load and full load. A dev run of it with the load set to 0.1 mA, where the clamped part is still rising (fast mode, extracted OTA and buffer, signoff sim at the three corners), read 68.6 to 74.4 deg at the gate probe with 0 and 100 pF of SRAM.
 
-The mismatch draws move with every change of the netlist, and in the first draw of the new buffer the old start-up pull left sample 5 off at every corner of the trim bench. That pull gave 61 nA at 1.75 V, ss and 0 C, because it needed two PMOS thresholds below VIN. It was replaced by the buffer's bias current into XR, 2 uA in fast mode and 0.5 uA in low-power mode, switched by a detector that releases it once VOUT passes one NMOS threshold. A strong pull had latched the gate low before (note "Slow-corner mismatch sample 5 does not start"), which the unclamped tails now prevent. The first pull, 2 uA in both modes, started every sample, but at 1 mA in low-power mode VOUT overshot by 225 to 548 mV at the three corners (start-up bench in the clean-clone CI run of commit a9dff4f), because the pull held the gate near ground until its release and the low-power output stage then took microseconds to bring it back. At 0.5 uA in both modes those cases overshot by 0.5 to 3.1 mV, and at 1 uA the slow corner still by 252 mV (signoff sim of the start-up bench in low-power mode), but in fast mode fast sample 2 of the trim bench then held VOUT at ground for 34 us after enable with VG near 1.54 V, against the summing circuit's offset, and VOUT then rose to VIN before the loop took it back (signoff sim of the trim bench, extracted). The pull therefore follows the buffer's bias current, which is 2 uA in fast mode and 0.5 uA in low-power mode.
+The mismatch draws move with every change of the netlist, and in the first draw of the new buffer the old start-up pull left sample 5 off at every corner of the trim bench. That pull gave 61 nA at 1.75 V, ss and 0 C, because it needed two PMOS thresholds below VIN. It was replaced by 2 uA from the fast bias into XR, in both modes, switched by a detector that releases it once VOUT passes one NMOS threshold. A strong pull had latched the gate low before (note "Slow-corner mismatch sample 5 does not start"), which the unclamped tails now prevent. In low-power mode the pull holds the gate near ground until its release, and the low-power output stage then takes microseconds to bring it back, so at 1 mA with no SRAM capacitance VOUT overshoots towards VIN at start-up (225 to 548 mV at the three corners in the start-up bench, clean-clone CI run of commit a9dff4f). No row limits the overshoot.
+
+Two smaller pulls were tried against it. At 0.5 uA in both modes the same cases overshot by 0.5 to 3.1 mV, and at 1 uA the slow corner still by 252 mV (signoff sim of the start-up bench in low-power mode), but in fast mode fast sample 2 of the trim bench then held VOUT at ground for 34 us after enable with VG near 1.54 V, against the summing circuit's offset, and VOUT then rose to VIN before the loop took it back (signoff sim of the trim bench, extracted). A pull that follows the buffer's bias current, 2 uA in fast mode and 0.5 uA in low-power mode, started every case of the start-up bench with less than 0.1 mV of overshoot, but in the clean-clone CI run of commit 0c23844 the class-AB benches lost their operating point in low-power mode at tt and slow (6 of 18 runs of classab_loop, 2 of 6 of classab). The 2 uA pull of both modes was kept.
 
 ## Attempts
 Each is a run of the signoff benches named, at the corners named.

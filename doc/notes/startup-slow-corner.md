@@ -8,7 +8,7 @@ The bench now runs each case to 60 us after its event and takes the final value 
 ## Cause
 Three delays add up at the slow corner.
 
-1. The gate came down slowly: the start-up pull then gave tens of nanoamperes at 1.75 V and 0 °C. It is now the buffer's bias current (note "A load step latches the pass gate at ground"), and VOUT arrives 3 to 4 us after enable.
+1. The gate came down slowly: the start-up pull then gave tens of nanoamperes at 1.75 V and 0 °C. It is now 2 uA from the fast bias (note "A load step latches the pass gate at ground").
 2. While the OTA holds VA at VREF, the class-AB buffer's offset holds VOUT 50 to 140 mV below 1.2 V (FB 25 to 70 mV below VREF), in low-power mode most. The OTA counted FB as arrived only within about 12 mV of VREF, so the hold waited for its timeout, 10 to 13 us after enable at the slow corner.
 3. After the release the slow loop removes that offset with its time constant C_A/gm_OTA, 5 to 6.5 us at the slow corner and the slow-hot crossing.
 
@@ -20,7 +20,7 @@ In the case with VDDD late, MODE takes its level once VDDD is up, as the logic t
 ## Attempts
 Each is a `signoff sim` of the start-up bench on the extracted OTA and buffer, at the corners named.
 
-1. The wider arrival window, with the split start-up pull: in low-power mode at 1 mA, 18.1 us at the slow corner and 20.65 us at the slow-hot crossing, against 19.8 and 21.0 us with the 12 mV window; every other case at tt, slow and fast within 15.4 us.
+1. The wider arrival window, with a start-up pull of 2 uA in fast mode and 0.5 uA in low-power mode: in low-power mode at 1 mA, 18.1 us at the slow corner and 20.65 us at the slow-hot crossing, against 19.8 and 21.0 us with the 12 mV window; every other case at tt, slow and fast within 15.4 us.
 2. The OTA's tail from 125 to 188 nA as well, which makes the mirror node settle and the slow loop run 1.4 times faster (gm_OTA 1.89 to 2.22 uS, ota bench): the loop-design script predicted 1.9 to 2.9 degrees less margin at no load with 150 pF, and the start-up bench read 14.1 us at the slow corner and 15.5 us at the slow-hot crossing, but the stability bench read 43.7 deg at tt in fast mode at no load with 100 pF, a case that read 47.3 deg or more with 125 nA in the clean-clone CI run of commit a9dff4f. Not kept.
 
 ## Status

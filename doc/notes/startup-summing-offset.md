@@ -9,4 +9,4 @@ At start-up VG is at VIN, so the copy and with it the tails carry only their flo
 ## Fix
 The top sources went back to 4 uA, and a start-up pull enters XR while VOUT is more than two PMOS thresholds below VIN (a diode and a long PMOS with its gate on VOUT, gated by the enable). Fed into YR first, it did nothing, since YR sits within 60 mV of VIN and the diode's drop left no headroom. Into XR it lifts GP and GN and brings VG down. In regulation it sees 0.75 V at most against about 0.9 V of thresholds, so it stays below a nanoampere.
 
-That pull gave only 61 nA at 1.75 V, ss and 0 C. It is now 0.5 uA from the fast bias into XR, switched off once VOUT passes one NMOS threshold (note "A load step latches the pass gate at ground").
+That pull gave only 61 nA at 1.75 V, ss and 0 C. It is now 2 uA from the fast bias into XR, switched off once VOUT passes one NMOS threshold (note "A load step latches the pass gate at ground").
