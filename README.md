@@ -31,7 +31,7 @@ The script takes the plan's 6, 2.5 and 0.7 ns of gate-path delay at 0.1, 1 and 1
 
 ## Results
 
-The figures in the tables and paragraphs of this section come from one `signoff run` of each configuration in signoff/, in the clean-clone CI run of commit e2b3c35 named at the end of this section, over every corner and mismatch sample of the row unless the row names fewer. That circuit is an earlier one: its input tails did not yet follow the sense copy, its start-up pull was the older one and the OTA's arrival window was 12 mV, so the figures do not describe the cells beside this README. signoff/pending gives the figure of every unmet row on the present cells, with the run it comes from. The OTA and the class-AB buffer are simulated from their extracted layouts (Magic's wiring capacitance, each device's fingers joined again) and the other blocks from their schematics (the kit's models, junction areas and estimated wire loads), so every figure of the regulator's table is one of that mix, marked "extracted OTA and buffer". signoff's own table calls these figures "on the schematic". The block rows ota_offset and buffer_phase_margin are also run on each block alone. The loop-design script's prediction is given beside the rows it predicts.
+The figures in the tables and paragraphs of this section come from one `signoff run` of each configuration in signoff/, in the clean-clone CI run of commit e2b3c35 named at the end of this section, over every corner and mismatch sample of the row unless the row names fewer. That circuit is an earlier one: its input tails did not yet follow the sense copy, its start-up pull was the older one and the OTA's arrival window was 12 mV, so the figures do not describe the cells beside this README. signoff/pending gives the figure of every unmet row and the run it comes from. The OTA and the class-AB buffer are simulated from their extracted layouts (Magic's wiring capacitance, each device's fingers joined again) and the other blocks from their schematics (the kit's models, junction areas and estimated wire loads), so every figure of the regulator's table is one of that mix, marked "extracted OTA and buffer". signoff's own table calls these figures "on the schematic". The block rows ota_offset and buffer_phase_margin are also run on each block alone. The loop-design script's prediction is given beside the rows it predicts.
 
 | row | limit | figure (extracted OTA and buffer) | loop-design prediction (model) | bench |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ The project's own rows in signoff/ramrail.toml hold the plan's checks that the s
 | gate_delay_0p1ma, _1ma, _10ma, _1ma_lp, gate path's phase at 10 MHz as a delay (stretch) | 6, 2.5, 0.7, 2 ns | 3.9 to 4.6, 6.8 to 8.4, 6.6 to 8.2, 9.9 to 11.4 ns | gatepath |
 | gate_gain_10ma, ground_current_10ma (stretch) | none | 2.2 to 2.3, 1.08 to 1.18 mA | gatepath |
 
-Start-up on the present cells: the start-up bench now takes the final value over the last 5 us of a run that ends 60 us after each event. In a signoff sim of the bench on these cells (OTA and buffer extracted), the first starts at tt and slow settle within 17.8 us (slow, low-power mode, 1 mA), and at the slow-hot crossing in low-power mode at 1 mA within 20.3 to 20.4 us (startup_slow_hot, not met). At start-up in low-power mode with a load and no SRAM capacitance, VOUT overshoots towards VIN before it settles: by 0.52 to 0.54 V at 1 mA at tt and slow in the same run, and by 0.14 V with 100 pF of SRAM at the slow-hot crossing.
+Start-up on the present cells: the start-up bench now takes the final value over the last 5 us of a run that ends 60 us after each event. In the clean-clone CI run of commit a3132d0, on these cells with the OTA and the buffer extracted, every case of the start-up row settles in 0.18 to 17.86 us at tt, slow and fast (the slowest: slow, low-power mode, 1 mA with 100 pF), and in a signoff sim of the bench the slow-hot crossing in low-power mode at 1 mA with 0 and 100 pF took 20.3 and 20.4 us (startup_slow_hot, not met). At start-up in low-power mode with a load and no SRAM capacitance, VOUT overshoots towards VIN before it settles: by 0.52 to 0.54 V at 1 mA at tt and slow, and by 0.14 V with 100 pF of SRAM at the slow-hot crossing (the same signoff sim).
 
 The slow loop crosses at 19 to 32 kHz with 76 to 84 deg of margin at the VA probe in every case of the stability bench, against 25 to 29 kHz from the loop-design script, and its time constant at 1 mA is at most 6.0 us, so the search waits SETTLE = 35 cycles of the 1 MHz clock and the trim range bench holds each code for 35 us. FB, the rppd tap that feeds the OTA, takes 225 to 287 ns to half of a VOUT edge and 616 to 756 ns to 90 % (divider_lag, a schematic block in the same run). The summing circuit's offset is the common cause of the open rows other than droop and phase_margin: with VG at VIN the input tails run at their 0.1 uA floor and cannot pull VG down against it, and at 10 mA the mismatch of the sense copy's chain exceeds the clamped tail (doc/notes, "Summing circuit offset against the input tails").
 

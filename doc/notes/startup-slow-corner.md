@@ -24,4 +24,4 @@ Each is a `signoff sim` of the start-up bench on the extracted OTA and buffer, a
 2. The OTA's tail from 125 to 188 nA as well, which makes the mirror node settle and the slow loop run 1.4 times faster (gm_OTA 1.89 to 2.22 uS, ota bench): the loop-design script predicted 1.9 to 2.9 degrees less margin at no load with 150 pF, and the start-up bench read 14.1 us at the slow corner and 15.5 us at the slow-hot crossing, but the stability bench read 43.7 deg at tt in fast mode at no load with 100 pF, a case that read 47.3 deg or more with 125 nA in the clean-clone CI run of commit a9dff4f. Not kept.
 
 ## Status
-The row startup_slow_hot stays in signoff/pending with its figure; the start-up row itself is met at tt, slow and fast in the CI run named in the README.
+The row startup_slow_hot stays in signoff/pending with its figure, 20.3 to 20.4 us with the 2 uA start-up pull of both modes (signoff sim of the start-up bench, extracted OTA and buffer).
