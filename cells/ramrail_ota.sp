@@ -49,6 +49,23 @@ XTPOFF TMOB EN_H VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd
 XTOP TMO TMOB VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
 XTON TMO TMOB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
 
+* START-UP BOOST
+* A second tail of the same size joins XMT from enable until C_B has charged, 5 to 13 us
+* after the release, so gm_OTA is twice its running value while VA is held and while
+* the slow loop removes the buffer's offset from its held value. It speeds the mirror
+* node DN, which the arrival check waits for, and halves the slow loop's time constant
+* for that time; the running loop, with its margins, is that of XMT alone.
+XBT TB IB VIN VIN sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; same as XMT, 125 nA
+XBS TAIL BG TB VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; joins it to the tail while BG is low
+XBI BI IB VIN VIN sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; 62 nA into C_B, as XTI into C_T
+XBH BC HOLD BI VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; C_B charges only once VA is released
+XCB VIN BC VIN VIN sg13_hv_pmos w=15u l=15u as=5.1p ad=5.1p ps=30.68u pd=30.68u  ; C_B, about 0.97 pF of gate in inversion while BC is below VIN - 0.7 V, as C_T
+XBR BC HOLD VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; C_B cleared while VA is held
+XBN BNB BC VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; threshold near 0.5 V against XBP, as XTN
+XBP BNB IB VIN VIN sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; 62 nA load
+XBGP BG BNB VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
+XBGN BG BNB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
+
 * HOLD LOGIC
 XLEP ENB EN_H VIN VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
 XLEN ENB EN_H VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter

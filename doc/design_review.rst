@@ -588,9 +588,11 @@ Whether a row is met is reported by the bench named in it, not in this table.
      - Yes
    * - 40
      - Start-up at the slow corner. The bench's final value was taken before
-       VOUT settled, and the hold on VA waited for its timeout.
+       VOUT settled, the hold on VA waited for its timeout, and the slow loop
+       then removed the buffer's offset slowly.
      - Misses startup
-     - Settled final value; wider arrival window.
+     - Settled final value; wider arrival window; the OTA's tail doubled
+       from enable until a timer after the release.
      - startup, startup_slow_hot (startup.sp)
      - Yes
    * - M1

@@ -48,6 +48,16 @@ DEVICES = {
     "XLAN2": ("nmosHV", 1, 0.45, "TMOB", "VSS", "NA"),
     "XLHP": ("pmosHV", 1, 0.45, "HOLDB", "VIN", "HOLD"),
     "XLHN": ("nmosHV", 1, 0.45, "HOLDB", "VSS", "HOLD"),
+    "XBT": ("pmosHV", 1, 10, "IB", "VIN", "TB"),
+    "XBS": ("pmosHV", 1, 0.45, "BG", "TB", "TAIL"),
+    "XBI": ("pmosHV", 0.5, 10, "IB", "VIN", "BI"),
+    "XBH": ("pmosHV", 1, 0.45, "HOLD", "BI", "BC"),
+    "XCB": ("pmosHV", 7.5, 15, "BC", "VIN", "VIN"),
+    "XBR": ("nmosHV", 1, 0.45, "HOLD", "VSS", "BC"),
+    "XBN": ("nmosHV", 1, 1, "BC", "VSS", "BNB"),
+    "XBP": ("pmosHV", 0.5, 10, "IB", "VIN", "BNB"),
+    "XBGP": ("pmosHV", 1, 0.45, "BNB", "VIN", "BG"),
+    "XBGN": ("nmosHV", 1, 0.45, "BNB", "VSS", "BG"),
 }
 
 # ROWS
@@ -55,14 +65,16 @@ DEVICES = {
 # on one net. The mirror and its copy are A C B over B C A and the pair ABBA over BAAB, so
 # each device's units share one centroid; XRN sits in the middle to keep RDY short.
 ROWS = [
-    ("nmos", "VSS", ["T", "XTOFF", "XTN", "XTON", "XLEN", "T", "XMOFF", "XSW", "T", "XLAN1", "XLAN2", "XLHN", "T"]),
+    ("nmos", "VSS", ["T", "XTOFF", "XTN", "XTON", "XLEN", "T", "XMOFF", "XSW", "T", "XLAN1", "XLAN2", "XLHN", "T",
+                     "XBR", "XBN", "XBGN", "T"]),
     ("pmos", "VIN", ["T", "XTI", "T", "XMBOFF", "XTS", "XTPOFF", "XRS", "XROFF", "XTF", "T", "XTOP", "XLEP",
-                     "XLAP1", "XLAP2", "XLHP", "T"]),
+                     "XLAP1", "XLAP2", "XLHP", "T", "XBH", "XBS", "XBGP", "T"]),
     ("nmos", "VSS", ["T", "XND", "XM3", "XRN", "XM4", "XND", "T"]),
     ("nmos", "VSS", ["T", "XND", "XM4", "XRN", "XM3", "XND", "T"]),
     ("pmos", "TAIL", ["T", "XPD", "XM1", "XM2", "T", "XM2", "XM1", "XPD", "T"]),
     ("pmos", "TAIL", ["T", "XPD", "XM2", "XM1", "T", "XM1", "XM2", "XPD", "T"]),
     ("pmos", "VIN", ["T", "XRP", "T", "XMT", "XMB", "T", "XTP", "T"]),
+    ("pmos", "VIN", ["T", "XBT", "XBI", "T", "XCB", "XCB", "T", "XBP", "T"]),
 ]
 PORTS = ["VIN", "VSS", "INP", "INN", "OUT", "IB", "EN_H"]
 DUMMIES = {"XPD", "XND"}

@@ -7,7 +7,7 @@ import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -80,6 +80,12 @@ CELL_FIGURES = {
     },
 }
 KI_FLOOR = (0.05, CELL + ": XMTF, 0.1 uA against the 2 uA clamp")
+# The OTA's start-up boost joins a second tail equal to XMT from enable until its timer ends after
+# the release, so gm_OTA doubles for that time. The offset is the class-AB buffer's, FB below
+# VREF while VA is held, and the band is 2% of VOUT at FB.
+BOOST = (2.0, "cells/ramrail_ota.sp: XBT, a second tail equal to XMT, on until C_B has charged")
+HELD_OFFSET = (0.070, "start-up bench, slow-hot crossing, low-power mode at 1 mA: FB 70 mV below VREF while VA is held")
+BAND_AT_FB = 0.012
 # The tails' law of the cell, in pass current: XMTC (2:5 of the 1:50 copy) reaches the XMTK clamp
 # at 0.25 mA, and XMTX (1:10 of the copy) adds one clamp's worth of tail for each 1 mA. The pairs'
 # source resistors make g_f grow as t (1 + a)/(1 + a t) with the tail t in clamps, where a is gm R/2
@@ -700,6 +706,17 @@ def study(tables):
                 "lowest": min(gate, key=lambda result: result["crossover"]),
                 "slow": [result["crossover"] for result in found if result["probe"] == "VA"],
             })
+    results["boost"] = []
+    for corner in CORNERS:
+        for mode in ("fast", "low_power"):
+            loop = cell_loop(corner, mode)
+            boosted = replace(loop, slow_rate=loop.slow_rate * BOOST[0])
+            found = corner_margins(boosted, tables, [corner], mode)
+            results["boost"].append({
+                "corner": corner, "mode": mode, "margin": worst_margin(found),
+                "slow": [result["crossover"] for result in found if result["probe"] == "VA"],
+                "tau": 1 / loop.slow_rate, "tau_boost": 1 / boosted.slow_rate,
+            })
     for count, loop in enumerate(cumulative):
         results["effects"].append({"effects": EFFECTS[:count], "droop": next(values),
                                    "margin": worst_margin(corner_margins(loop, tables, ["slow_hot"]))})
@@ -841,6 +858,26 @@ def report(tables, results):
             f"| {NAMES[row['corner']]} | {row['mode'].replace('_', '-')} | {loop.k_p:g} | {scientific(loop.k_i, 2)} "
             f"| {droop_text} | {worst['margin']:.1f}° | {where(worst)} | {crossing(row['highest'])} "
             f"| {crossing(row['lowest'])} | {hertz(min(row['slow']))} to {hertz(max(row['slow']))} | {CELL_SET} |")
+
+    removal = math.log(HELD_OFFSET[0] / BAND_AT_FB)
+    lines += [
+        "",
+        "## Slow loop during the start-up boost",
+        "",
+        f"With gm_OTA times {BOOST[0]:g} ({BOOST[1]}), every other figure as above. The time to remove the "
+        f"offset is ln({HELD_OFFSET[0] * 1e3:.0f} mV / {BAND_AT_FB * 1e3:.0f} mV) time constants, from an offset of "
+        f"{HELD_OFFSET[0] * 1e3:.0f} mV at FB ({HELD_OFFSET[1]}) into 2% of VOUT at FB.",
+        "",
+        "| corner | mode | worst margin | where | slow crossover | C_A/gm_OTA (us) | with the boost (us) "
+        "| offset removed in (us) | with the boost (us) |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in results["boost"]:
+        lines.append(
+            f"| {NAMES[row['corner']]} | {row['mode'].replace('_', '-')} | {row['margin']['margin']:.1f}° "
+            f"| {where(row['margin'])} | {hertz(min(row['slow']))} to {hertz(max(row['slow']))} "
+            f"| {row['tau'] * 1e6:.1f} | {row['tau_boost'] * 1e6:.1f} | {removal * row['tau'] * 1e6:.1f} "
+            f"| {removal * row['tau_boost'] * 1e6:.1f} |")
 
     lines += [
         "",

@@ -15,7 +15,7 @@ Ramrail is a capacitor-less low-dropout regulator in IHP SG13G2 for the 1.200 V 
  VTRIM ─► latched comparator ─► CMP ─► trim logic (VDDD) ─► CODE[4:0] ─► level shifters ─► tap tree
 ```
 
-Two loops share the pass device. The fast loop is the class-AB buffer: its input pairs compare FBF with VA and integrate the difference on the Miller capacitors (K_I), and C_f feeds the derivative of VOUT into the same integrator (K_P = C_f/C_M). The slow loop is the OTA, which moves VA until FB equals VREF and so sets the DC value. A sense copy of the pass device (two fingers of the pass array) biases the summing circuit, the mesh reference and the input tails, so the gate path speeds up with the load. The input tails take four tenths of the copy's current up to a clamp reached at 0.25 mA, with a floor of 5% of the clamp, so K_I falls towards no load. A tenth of the copy's current adds to the tails without a clamp, so the pairs can always steer more than the copy's chain leaves on the integrating node, and a MOS resistor between each pair's two sources holds g_f near 2/R as the tail grows. While VOUT is below an NMOS threshold, a start-up pull of 2 uA brings the gate down. The OTA holds VA at VREF after enable until FB has come within about 65 mV of VREF and its own nodes have settled, or until a timeout.
+Two loops share the pass device. The fast loop is the class-AB buffer: its input pairs compare FBF with VA and integrate the difference on the Miller capacitors (K_I), and C_f feeds the derivative of VOUT into the same integrator (K_P = C_f/C_M). The slow loop is the OTA, which moves VA until FB equals VREF and so sets the DC value. A sense copy of the pass device (two fingers of the pass array) biases the summing circuit, the mesh reference and the input tails, so the gate path speeds up with the load. The input tails take four tenths of the copy's current up to a clamp reached at 0.25 mA, with a floor of 5% of the clamp, so K_I falls towards no load. A tenth of the copy's current adds to the tails without a clamp, so the pairs can always steer more than the copy's chain leaves on the integrating node, and a MOS resistor between each pair's two sources holds g_f near 2/R as the tail grows. While VOUT is below an NMOS threshold, a start-up pull of 2 uA brings the gate down. The OTA holds VA at VREF after enable until FB has come within about 65 mV of VREF and its own nodes have settled, or until a timeout, and a second tail doubles its transconductance from enable until a timer ends 5 to 13 us after that release, so that the slow loop removes the buffer's offset from the held VA at twice its running speed.
 
 The loop was sized first in sizing/loop_design.py (`make loop`), which repeats the plan's ideal-controller study on the kit's sweep of the pass device and then adds the C_f input's pole, the divider lag, a gate delay that follows the load, the clamped K_I and the slow loop. Its typical-corner table lands within 5.5% of the plan's droop figures and within 1 to 2 degrees of its margins (sizing/tables/loop_design.md, generated). With the cells' own C_f, C_M, g_f, C_A and gm_OTA, and with the plan's gate-path targets in place of measured delays, it predicts (model, from a run of `make loop` on the committed script):
 

@@ -6,22 +6,25 @@ The start-up bench took the final value as the mean of VOUT over the last 3 us o
 The bench now runs each case to 60 us after its event and takes the final value over the last 5 us, where VOUT must move by no more than 1 mV. It adds 1 mA with 100 pF of SRAM and a case where VDDD arrives 4 us after VIN, and the project row startup_slow_hot runs every case at the slow process at 100 °C.
 
 ## Cause
-Three delays add up at the slow corner.
+Three delays added up at the slow corner.
 
 1. The gate came down slowly: the start-up pull then gave tens of nanoamperes at 1.75 V and 0 °C. It is now 2 uA from the fast bias (note "A load step latches the pass gate at ground").
-2. While the OTA holds VA at VREF, the class-AB buffer's offset holds VOUT 50 to 140 mV below 1.2 V (FB 25 to 70 mV below VREF), in low-power mode most. The OTA counted FB as arrived only within about 12 mV of VREF, so the hold waited for its timeout, 10 to 13 us after enable at the slow corner.
-3. After the release the slow loop removes that offset with its time constant C_A/gm_OTA, 5 to 6.5 us at the slow corner and the slow-hot crossing.
+2. While the OTA holds VA at VREF, the class-AB buffer's offset holds VOUT 50 to 140 mV below 1.2 V (FB 25 to 70 mV below VREF), in low-power mode most. The OTA counted FB as arrived only within about 12 mV of VREF, so the hold waited for its timeout, 10 to 13 us after enable at the slow corner. With FB 70 mV below VREF, the pair's DN side carries only about a sixth of the 125 nA tail, so the mirror node DN, which the arrival check waits for, took 5 us to charge at the slow-hot crossing.
+3. After the release the slow loop removes that offset with its time constant C_A/gm_OTA, 5.7 to 6.4 us over the corners (loop-design script), so 70 mV took about 10 us to come within 2% of VOUT.
 
 ## Fix
-The OTA's arrival check now takes 17 nA (XRP) against 52 nA before, so FB counts as arrived within about 65 mV of VREF once the OTA's mirror node has settled, and the hold releases once VOUT has arrived and the OTA has settled, and not at the timeout. In the OTA's own bench the release moves by less than 0.1 mV of VA at each corner.
+The OTA's arrival check takes 17 nA (XRP) against 52 nA before, so FB counts as arrived within about 65 mV of VREF once DN has settled, and the hold releases once VOUT has arrived and not at the timeout.
+
+A start-up boost (XBT, XBS and the timer XBI, XBH, XCB, XBN, XBP) joins a second tail equal to XMT from enable until a timer, a PMOS gate capacitor of about 0.97 pF charged at 62 nA from the release, ends 5 to 13 us later. It doubles gm_OTA while VA is held, which charges DN twice as fast, and for the first microseconds of the slow loop, which halves its time constant while most of the offset is removed. The loop-design script predicts 2.8 to 3.2 us for C_A/gm_OTA during the boost and 34 to 56 degrees of worst margin at the pass gate while it lasts (no load, 150 pF, fast corner lowest), against 42 to 59 degrees without it; the running loop, and every figure of the stability bench, is that of XMT alone.
 
 In the case with VDDD late, MODE takes its level once VDDD is up, as the logic that drives it would. With MODE held at its full level from time zero while VDDD was still at ground, that case stopped with "timestep too small" at VIN in fast mode as VDDD passed 0.6 V, at tt under trapezoidal integration and at the fast corner under gear as well. Driving MODE and the code bits from VDDD in the harness, for every bench, instead made the fast corner's 1 mA case in fast mode stop the same way, so the harness was left as it was.
 
 ## Attempts
 Each is a `signoff sim` of the start-up bench on the extracted OTA and buffer, at the corners named.
 
-1. The wider arrival window, with a start-up pull of 2 uA in fast mode and 0.5 uA in low-power mode: in low-power mode at 1 mA, 18.1 us at the slow corner and 20.65 us at the slow-hot crossing, against 19.8 and 21.0 us with the 12 mV window; every other case at tt, slow and fast within 15.4 us.
+1. The wider arrival window, with a start-up pull of 2 uA in fast mode and 0.5 uA in low-power mode: in low-power mode at 1 mA, 18.1 us at the slow corner and 20.65 us at the slow-hot crossing, against 19.8 and 21.0 us with the 12 mV window; every other case at tt, slow and fast within 15.4 us. With the pull at 2 uA in both modes the slow-hot crossing read 20.3 to 20.4 us.
 2. The OTA's tail from 125 to 188 nA as well, which makes the mirror node settle and the slow loop run 1.4 times faster (gm_OTA 1.89 to 2.22 uS, ota bench): the loop-design script predicted 1.9 to 2.9 degrees less margin at no load with 150 pF, and the start-up bench read 14.1 us at the slow corner and 15.5 us at the slow-hot crossing, but the stability bench read 43.7 deg at tt in fast mode at no load with 100 pF, a case that read 47.3 deg or more with 125 nA in the clean-clone CI run of commit a9dff4f. Not kept.
+3. The start-up boost above, with the 125 nA tail kept for the running loop. Development transients of the low-power 1 mA case (extracted OTA with the boost added to its netlist): 11.5 us at the slow-hot crossing, 10.7 us at the slow corner, 7.9 us at tt and 6.7 us at the fast corner. With a 0.24 pF timer charged at 17 nA the slow corner's run stopped with "timestep too small" at the boost switch's gate at the release, so the timer copies the timeout's 62 nA and 0.97 pF. On the drawn OTA, a `signoff sim` of the start-up bench at the slow corner, which also runs the slow-hot crossing, read 6.9 to 10.8 us at the slow corner and 7.1 to 11.7 us at the slow-hot crossing over every case of the row. Kept.
 
 ## Status
-The row startup_slow_hot stays in signoff/pending with its figure, 20.3 to 20.4 us with the 2 uA start-up pull of both modes (signoff sim of the start-up bench, extracted OTA and buffer).
+Met at the slow corner and the slow-hot crossing in the signoff sim of attempt 3; the row startup_slow_hot leaves signoff/pending.

@@ -57,6 +57,23 @@ Every effect is on: the C_f input's pole, the divider's lag on the integral path
 | fast-cold | fast | 1.375 | 2.81e7 | 153 | 45.5° | fast-cold, no load, 150 pF, gate | 145 MHz (10 mA, 50 pF) | 267 kHz (no load, 150 pF) | 25.5 kHz to 25.8 kHz | cell sizes, OTA bench, gate path from plan targets |
 | fast-cold | low-power | 1.375 | 2.81e7 | none | 45.8° | fast-cold, no load, 150 pF, gate | 41.9 MHz (1 mA, 50 pF) | 267 kHz (no load, 150 pF) | 25.5 kHz to 25.8 kHz | cell sizes, OTA bench, gate path from plan targets |
 
+## Slow loop during the start-up boost
+
+With gm_OTA times 2 (cells/ramrail_ota.sp: XBT, a second tail equal to XMT, on until C_B has charged), every other figure as above. The time to remove the offset is ln(70 mV / 12 mV) time constants, from an offset of 70 mV at FB (start-up bench, slow-hot crossing, low-power mode at 1 mA: FB 70 mV below VREF while VA is held) into 2% of VOUT at FB.
+
+| corner | mode | worst margin | where | slow crossover | C_A/gm_OTA (us) | with the boost (us) | offset removed in (us) | with the boost (us) |
+|---|---|---|---|---|---|---|---|---|
+| tt | fast | 38.7° | tt, no load, 150 pF, gate | 53.6 kHz to 56.7 kHz | 5.9 | 2.9 | 10.3 | 5.2 |
+| tt | low-power | 38.9° | tt, no load, 150 pF, gate | 53.6 kHz to 56.7 kHz | 5.9 | 2.9 | 10.3 | 5.2 |
+| slow | fast | 53.4° | slow, 1 mA, 50 pF, gate | 47.9 kHz to 50.7 kHz | 6.4 | 3.2 | 11.2 | 5.6 |
+| slow | low-power | 55.6° | slow, no load, 150 pF, gate | 47.9 kHz to 50.8 kHz | 6.4 | 3.2 | 11.2 | 5.6 |
+| fast | fast | 33.8° | fast, no load, 150 pF, gate | 56.4 kHz to 62.3 kHz | 5.5 | 2.8 | 9.7 | 4.9 |
+| fast | low-power | 34.0° | fast, no load, 150 pF, gate | 56.4 kHz to 62.3 kHz | 5.5 | 2.8 | 9.7 | 4.9 |
+| slow-hot | fast | 38.5° | slow-hot, no load, 150 pF, gate | 53.9 kHz to 59.9 kHz | 5.7 | 2.9 | 10.1 | 5.0 |
+| slow-hot | low-power | 38.7° | slow-hot, no load, 150 pF, gate | 53.9 kHz to 59.9 kHz | 5.7 | 2.9 | 10.1 | 5.0 |
+| fast-cold | fast | 41.3° | fast-cold, no load, 150 pF, gate | 50.6 kHz to 52.7 kHz | 6.2 | 3.1 | 11.0 | 5.5 |
+| fast-cold | low-power | 41.6° | fast-cold, no load, 150 pF, gate | 50.6 kHz to 52.7 kHz | 6.2 | 3.1 | 11.0 | 5.5 |
+
 ## Effects added in turn, slow-hot crossing, fast mode
 
 | effects | droop (mV) | worst margin | where | cell figures |
