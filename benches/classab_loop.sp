@@ -1,9 +1,10 @@
 ramrail_buffer class-AB control loop, phase margin at rest and with either output device driven hard
-.param fast=1 drive=0 level={vdd-0.03} rdown=1g rup=1g no_load=5u
+.param fast=1 drive=0 full=0 level={vdd-0.03} level_from={vdd-0.03} rdown=1g rup=1g no_load=5u full_load={fast ? 10m : 1m}
 .param vddd={vdd > 1.9 ? 1.32 : vdd < 1.78 ? 1.08 : 1.2}
 .csparam vin_run={vdd}
 .csparam drive_run={drive}
-.csparam no_load_run={no_load}
+.csparam load_run={full ? full_load : no_load}
+.csparam full_run={full}
 .include cells/ramrail_bias.sp
 .include cells/ramrail_pass.sp
 .include cells/ramrail_levelshift.sp
@@ -34,10 +35,14 @@ xota_load ib_ota ib_ota vin vin sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68
 * FOLLOWER
 * The buffer follows INP with INN on the pass gate, and the loop is measured at the
 * gate where the pass device carries the divider's 5 uA, as in the regulator at no
-* load. drive = 1 loads the gate there with 4.7 kohm to VSS, so the output PMOS sources
+* load, or with full = 1 where it carries the mode's full load, 10 mA in fast mode and
+* 1 mA in low-power mode, so that the sense copy raises the mesh reference as it does
+* there. drive = 1 loads the gate there with 4.7 kohm to VSS, so the output PMOS sources
 * about 0.3 mA, and drive = -1 with 2.2 kohm to VIN, so the output NMOS sinks about
 * 0.2 mA. The other device then sits at its minimum current.
-vinput input_s 0 {level}
+* In a seed transient that continues from the step before, INP moves from that step's level
+* to this one's over the first microsecond (pwl); operating points take the level itself.
+vinput input_s 0 dc {level} pwl(0 {level_from} 1u {level})
 rinput input_s inp 1k
 xdut vin 0 inp vg vout vg sa ib_buf iref_ab ib_fast enq_h abs abg ramrail_buffer
 xpass vin 0 vg vout sa ramrail_pass
@@ -95,16 +100,27 @@ set carried_params = ( carry_inp carry_vg carry_vout carry_sa carry_ab carry_gp 
 set carried_params = ( $carried_params carry_xl carry_xr carry_yl carry_yr carry_td carry_tp carry_tpb carry_tns carry_tnsb carry_hq carry_tq )
 
 * STEPS TO THE STATE
-* The gate comes down by 0.05 V a step until the pass device passes no load, and then
-* takes the load of the drive, if any.
+* The gate comes down by 0.05 V a step until the pass device passes its load. For full
+* load the last step is then halved six times, keeping the lower gate each time the pass
+* device carries the load, so that it ends within 0.05 V/64 of gate above the load's
+* level. The state then takes the drive's load, if any.
 let step_level = vin_run - 0.03
+let step_size = 0.05
+let step_above = vin_run - 0.03
+let step_below = 0
+let step_halvings = 0
+let step_from = step_level
 set unread = 0
 set reached = 0
-foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36
   if ($step gt 1) and ($reached eq 0)
-    let step_level = step_level - 0.05
+    let step_level = step_level - step_size
+  end
+  if $reached eq 3
+    let step_level = (step_above + step_below)/2
   end
   if $reached eq 1
+    let step_level = step_below
     if drive_run gt 0
       alterparam rdown = 4.7k
     end
@@ -116,9 +132,22 @@ foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
 
   * SEED
   * 40 us, since a 20 us seed left some states of the extracted buffer short of the
-  * operating point that Newton then finds.
-  reset
-  tran 50n 40u uic
+  * operating point that Newton then finds. The first step, and the step that adds the
+  * drive, power the circuit up from ground (uic). Every other step continues from the
+  * step before: its transient starts at that step's operating point, from whose state
+  * the nodesets are carried, and moves INP to the new level. Powered up from ground at
+  * every level, the seed's first time point failed to converge at some levels of the
+  * full-load search in development runs with a capacitor between GP and GN (doc/notes,
+  * "Class-AB loop margin at full load").
+  if ($step eq 1) or ($reached eq 1)
+    alterparam level_from = $&step_level
+    reset
+    tran 50n 40u uic
+  else
+    alterparam level_from = $&step_from
+    reset
+    tran 50n 40u
+  end
   let slot = 1
   foreach carry_node $carried_nodes
     set carry_param = $carried_params[$&slot]
@@ -144,18 +173,39 @@ foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
     set reached = 2
     break
   end
-  let past_no_load = i(vhold) ge no_load_run
-  if past_no_load eq 1
-    set reached = 1
-    if drive_run eq 0
-      set reached = 2
-      break
+  let step_from = step_level
+  let past_load = i(vhold) ge load_run
+  if $reached eq 3
+    if past_load eq 1
+      let step_below = step_level
+    else
+      let step_above = step_level
+    end
+    let step_halvings = step_halvings + 1
+    if step_halvings ge 6
+      set reached = 1
+    end
+  end
+  if $reached eq 0
+    if past_load eq 1
+      let step_below = step_level
+      if full_run eq 1
+        set reached = 3
+      else
+        if drive_run eq 0
+          set reached = 2
+          break
+        end
+        set reached = 1
+      end
+    else
+      let step_above = step_level
     end
   end
   destroy all
 end
 if ($unread eq 0) and ($reached ne 2)
-  echo "Error: the pass device never reached its no-load current of $&no_load_run A"
+  echo "Error: the pass device never reached its load of $&load_run A"
   set unread = 1
 end
 
@@ -164,7 +214,7 @@ if $unread eq 0
   let state_pmos_ua = @n.xdut.xmop.nsg13_hv_pmos[ids]*1e6
   let state_nmos_ua = @n.xdut.xmon.nsg13_hv_nmos[ids]*1e6
   let state_pass_ua = i(vhold)*1e6
-  echo "state gate $&state_gate pass_ua $&state_pass_ua output_pmos_ua $&state_pmos_ua output_nmos_ua $&state_nmos_ua"
+  echo "state level $&step_level gate $&state_gate pass_ua $&state_pass_ua output_pmos_ua $&state_pmos_ua output_nmos_ua $&state_nmos_ua"
 
   * LOOP
   alter cgate = 1m

@@ -595,6 +595,14 @@ Whether a row is met is reported by the bench named in it, not in this table.
        from enable until a timer after the release.
      - startup, startup_slow_hot (startup.sp)
      - Yes
+   * - 41
+     - Class-AB loop at full load. The sense copy raises the mesh currents
+       with the load, and the loop crossed near 160 MHz with 19 to 43°.
+     - Misses classab_phase_margin_full_load
+     - None yet: C_D between GP and GN met it but cost the regulator 5° at
+       10 mA.
+     - classab_phase_margin_full_load (classab_loop.sp)
+     - Yes
    * - M1
      - The first circuit's start-up bench compared with ``>`` inside a
        ``let``, which ngspice reads as output redirection. Its start-up

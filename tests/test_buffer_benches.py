@@ -244,6 +244,41 @@ def test_classab_loop_without_no_load_fails(tmp_path):
     run_bench(tmp_path, "classab_loop.sp", sb_pass="1e-15").failed("pm_deg", "ab_dc_gain_db")
 
 
+# The full-load search halves its 0.05 V step six times and keeps the lower gate, so the pass
+# current ends at most one sixty-fourth of 0.05 V of gate, on the stand-in's 0.1 V per e-fold,
+# above the mode's full load.
+FULL_LOAD_SPAN = math.exp(0.05 / 64 / 0.1)
+
+
+@pytest.mark.parametrize("fast, full_load", [(1, 10e-3), (0, 1e-3)])
+def test_classab_loop_at_full_load(tmp_path, fast, full_load):
+    run = run_bench(tmp_path, "classab_loop.sp", full=1, fast=fast)
+    margin, gain = run.passed("pm_deg", "ab_dc_gain_db")
+    _, last, _ = margins(classab_loop)
+    assert margin == pytest.approx(last, abs=0.1)
+    assert gain == pytest.approx(20 * math.log10(30), abs=0.01)
+    (state,) = run.rows("state")
+    pass_ua = float(state["pass_ua"])
+    assert pass_ua == pytest.approx(pass_current(float(state["gate"])) * 1e6, rel=1e-3)
+    assert full_load * 1e6 <= pass_ua <= full_load * 1e6 * FULL_LOAD_SPAN * 1.001
+    assert float(state["level"]) == pytest.approx(float(state["gate"]), abs=1e-3)
+
+
+def test_classab_loop_at_full_load_driven(tmp_path):
+    run = run_bench(tmp_path, "classab_loop.sp", full=1, drive=1)
+    run.passed("pm_deg")
+    (state,) = run.rows("state")
+    assert 10e3 <= float(state["pass_ua"]) <= 10e3 * FULL_LOAD_SPAN * 1.001
+    source, sink = float(state["output_pmos_ua"]), float(state["output_nmos_ua"])
+    assert source > 150 and sink < source / 4
+
+
+def test_classab_loop_without_full_load_fails(tmp_path):
+    run = run_bench(tmp_path, "classab_loop.sp", full=1, sb_pass="1e-15")
+    run.failed("pm_deg", "ab_dc_gain_db")
+    assert any("never reached its load" in line for line in run.errors), run.log
+
+
 # CLASS-AB BIAS BENCH
 def test_classab_ratios_of_known_currents(tmp_path):
     run = run_bench(tmp_path, "classab.sp", sb_iq_slope=0, sb_iref_slope=0)
