@@ -27,54 +27,59 @@ The loop was sized first in sizing/loop_design.py (`make loop`), which repeats t
 | slow-hot crossing | 196 mV | 46.4° (no load, 150 pF) | 46.6° (no load, 150 pF) | 28 kHz |
 | fast-cold crossing | 153 mV | 45.5° (no load, 150 pF) | 45.8° (no load, 150 pF) | 26 kHz |
 
-The script takes the plan's 6, 2.5 and 0.7 ns of gate-path delay at 0.1, 1 and 10 mA, and 2 ns at 1 mA in low-power mode. The gatepath bench now measures the path from VOUT through C_f to VG with the regulator loop open and reads its phase at 10 MHz as a delay (extracted OTA and buffer, in the CI run named under Results): 3.9 to 4.6 ns at 0.1 mA, 6.8 to 8.4 ns at 1 mA, 6.6 to 8.2 ns at 10 mA and 9.9 to 11.4 ns at 1 mA in low-power mode, with a gain of 2.2 to 2.3 at 10 mA where K_P is 1.4. The path is not flat there: the sense copy's own loop lifts it near 2.5 MHz, and in one dev run of the bench on the schematic with the copy's drain held apart above 1 MHz the tt figures fell to 4.6, 3.4 and 1.5 ns (doc/notes, "Gate path slower than the plan"). Read as pure delays, 6.6 ns at the 94 to 123 MHz crossover of the 10 mA cases with no SRAM would leave no margin, while those cases keep 35.7 deg or more, so the figures are not fed to the script. The transistors' figures stand beside the script's predictions in the results below.
+While the OTA's start-up boost doubles gm_OTA, the same script predicts a slow-loop time constant C_A/gm_OTA of 2.8 to 3.2 us instead of 5.5 to 6.4 us, so that a 70 mV offset of FB leaves the 2% band in 4.9 to 5.6 us instead of 9.7 to 11.2 us, and a worst margin at the pass gate of 33.8 to 55.6° for the time the boost lasts (lowest at the fast corner, no load, 150 pF), against 41.7 to 58.8° (sizing/tables/loop_design.md, "Slow loop during the start-up boost").
+
+The script takes the plan's 6, 2.5 and 0.7 ns of gate-path delay at 0.1, 1 and 10 mA, and 2 ns at 1 mA in low-power mode. The gatepath bench now measures the path from VOUT through C_f to VG with the regulator loop open and reads its phase at 10 MHz as a delay (extracted OTA and buffer, in the CI run named under Results): 3.9 to 4.6 ns at 0.1 mA, 6.7 to 8.4 ns at 1 mA, 7.1 to 8.3 ns at 10 mA and 9.9 to 10.9 ns at 1 mA in low-power mode at tt and fast (no operating point at slow), with a gain of 2.15 to 2.21 at 10 mA where K_P is 1.4. The path is not flat there: the sense copy's own loop lifts it near 2.5 MHz, and in one dev run of the bench on the schematic with the copy's drain held apart above 1 MHz the tt figures fell to 4.6, 3.4 and 1.5 ns (doc/notes, "Gate path slower than the plan"). Read as pure delays, 7.1 ns at the 95 to 123 MHz crossover of the 10 mA cases with no SRAM would leave no margin, while those cases keep 34.6 deg or more, so the figures are not fed to the script. The transistors' figures stand beside the script's predictions in the results below.
 
 ## Results
 
-The figures in the tables and paragraphs of this section come from one `signoff run` of each configuration in signoff/, in the clean-clone CI run of commit e2b3c35 named at the end of this section, over every corner and mismatch sample of the row unless the row names fewer. That circuit is an earlier one: its input tails did not yet follow the sense copy, its start-up pull was the older one and the OTA's arrival window was 12 mV, so the figures do not describe the cells beside this README. signoff/pending gives the figure of every unmet row and the run it comes from. The OTA and the class-AB buffer are simulated from their extracted layouts (Magic's wiring capacitance, each device's fingers joined again) and the other blocks from their schematics (the kit's models, junction areas and estimated wire loads), so every figure of the regulator's table is one of that mix, marked "extracted OTA and buffer". signoff's own table calls these figures "on the schematic". The block rows ota_offset and buffer_phase_margin are also run on each block alone. The loop-design script's prediction is given beside the rows it predicts.
+The figures in the tables and paragraphs of this section come from one `signoff run` of each configuration in signoff/, in the clean-clone CI run of commit 6c918e9 named at the end of this section, over every corner and mismatch sample of the row unless the row names fewer, on the cells beside this README. signoff/pending gives the figure of every unmet row. The OTA and the class-AB buffer are simulated from their extracted layouts (Magic's wiring capacitance, each device's fingers joined again) and the other blocks from their schematics (the kit's models, junction areas and estimated wire loads), so every figure of the regulator's table is one of that mix, marked "extracted OTA and buffer". signoff's own table calls these figures "on the schematic". The block rows ota_offset and buffer_phase_margin are also run on each block alone. The loop-design script's prediction is given beside the rows it predicts.
 
 | row | limit | figure (extracted OTA and buffer) | loop-design prediction (model) | bench |
 |---|---|---|---|---|
-| function_tt, trimmed error at 1 mA, fast mode, tt | ≤ 12 mV | 1.39 mV | | trim |
-| trim_after, trim_after_lp, every corner and mismatch sample | ≤ 12 mV | 0.38 to 11.24 mV in 17 of 18 runs; slow sample 5 does not start in fast mode (1200 mV) and latches with VG low in low-power mode (457 mV) (not met) | | trim |
-| trim_before, error with the reset code, 1 mA, fast mode, at the corner | none | 0.57 to 2.54 mV | | trim |
-| trim_span | ≥ 76 mV | 77.54 to 77.58 mV | | trimrange |
-| trim_step_max, trim_step_min | 2.25 to 2.75 mV | 2.343 to 2.664 mV | | trimrange |
+| function_tt, trimmed error at 1 mA, fast mode, tt | ≤ 12 mV | 1.24 mV | | trim |
+| trim_after, trim_after_lp, every corner and mismatch sample | ≤ 12 mV | 0.03 to 3.50 mV in fast mode and 0.10 to 3.48 mV in low-power mode, all 18 runs | | trim |
+| trim_before, error with the reset code, 1 mA, fast mode, at the corner | none | 2.04 to 5.79 mV | | trim |
+| trim_span | ≥ 76 mV | 77.54 to 77.59 mV | | trimrange |
+| trim_step_max, trim_step_min | 2.25 to 2.75 mV | 2.345 to 2.664 mV | | trimrange |
 | comparator_offset, sigma of 30 samples, tt | ≤ 1.5 mV | 1.10 mV | | comparator |
-| droop, 0.1 to 10 mA in 100 ns, fast mode | ≤ 150 mV | 405 (fast), 477 (tt), 614 mV (slow) (not met); 385, 451, 590 mV on the schematic | 162 to 185 mV | droop |
-| load_regulation, 0 to 10 mA, fast mode | ≤ 8 mV | 0.16 to 0.28 mV | | loadreg |
-| iq_fast, iq_lp, tt | ≤ 160 uA, ≤ 40 uA | 75.0 uA, 32.1 uA | | iq |
-| phase_margin, 24 cases, worse of the gate and VA probes | ≥ 45 deg | 34.1 deg worst (fast, low-power mode, 1 mA, no SRAM); 19 of 24 cases 46.6 to 74.3 deg, four below 45 deg, and slow, low-power mode, no load, 100 pF not settled after 40 us (not met) | 34.6 to 48.7 deg | stability |
-| buffer_phase_margin | ≥ 45 deg | 54.3 to 65.8 deg (also on the buffer alone) | | buffer_loop |
-| classab_phase_margin | ≥ 45 deg | 51.6 to 71.9 deg | | classab_loop |
-| classab_bias, classab_minimum | 0.6 to 1.6, ≥ 0.25 | 1.12 to 1.34, 0.41 to 0.51 | | classab |
+| droop, 0.1 to 10 mA in 100 ns, fast mode | ≤ 150 mV | 405 (fast), 462 (tt) mV; at slow the run stops with "timestep too small" at VIN as VIN rises (not met) | 163 to 187 mV | droop |
+| load_regulation, 0 to 10 mA, fast mode | ≤ 8 mV | 0.018 (tt), 0.085 mV (fast); at slow the run stops with "timestep too small" at VIN as VIN rises (not met) | | loadreg |
+| iq_fast, iq_lp, tt | ≤ 160 uA, ≤ 40 uA | 75.3 uA, 32.5 uA | | iq |
+| phase_margin, 24 cases, worse of the gate and VA probes | ≥ 45 deg | 33.7 deg worst (fast, low-power mode, 1 mA, no SRAM); 20 of 24 cases 47.3 to 74.4 deg, four below 45 deg (not met) | 41.7 to 58.8 deg | stability |
+| buffer_phase_margin | ≥ 45 deg | 56.0 to 66.6 deg (also on the buffer alone) | | buffer_loop |
+| classab_phase_margin | ≥ 45 deg | 52.2 to 72.8 deg | | classab_loop |
+| classab_bias, classab_minimum | 0.6 to 1.6, ≥ 0.25 | 1.12 to 1.34, 0.40 to 0.51 | | classab |
 | mode_ratio, bias_startup | 3.6 to 4.4, ≤ 5 us | 3.94, 1.76 us | | bias |
-| startup, EN to 2 %, no load with 0 and 100 pF, 1 mA, EN cycle and MODE change | ≤ 20 us | 9.6 to 18.3 us, against a final value taken before VOUT had settled | | startup |
-| ota_offset, sigma of 30 samples (extracted OTA alone) | ≤ 3.75 mV | 1.18 mV (1.53 mV on the schematic) | | ota |
-| noise, 100 Hz to 100 kHz at 10 mA (stretch), estimate from .noise | ≤ 60 uVrms | 684 (fast) to 1088 uVrms (slow) (not met) | | noise |
+| startup, EN to 2 % of the settled value: no load with 0 and 100 pF, 1 mA with 0 and 100 pF, VDDD late, EN cycle, MODE change | ≤ 20 us | 0.35 to 10.84 us over the cases (slowest: slow, low-power mode, 1 mA with 100 pF) | | startup |
+| ota_offset, sigma of 30 samples (extracted OTA alone) | ≤ 3.75 mV | 1.41 mV | | ota |
+| noise, 100 Hz to 100 kHz at 10 mA (stretch), estimate from .noise | ≤ 60 uVrms | 385 (fast) to 574 uVrms (slow) (not met) | | noise |
 
 The project's own rows in signoff/ramrail.toml hold the plan's checks that the specification's table leaves out:
 
 | row | limit | figure (extracted OTA and buffer) | bench |
 |---|---|---|---|
-| startup_gate_low, start with the pass gate held at ground until EN rises, no load, 100 pF | ≤ 20 us | 28.3 to 44.4 us in five of six runs; tt, low-power mode stops with "timestep too small" (not met) | startup |
+| startup_slow_hot, the start-up row's cases at ss, 1.75 V, 100 °C | ≤ 20 us | 6.31 to 11.67 us over the cases | startup |
+| startup_gate_low, start with the pass gate held at ground until EN rises, no load, 100 pF | ≤ 20 us | 32.8 to 36.6 us at tt and fast; at slow VOUT still moves by more than 1 mV at 60 us (not met) | startup |
+| classab_phase_margin_full_load, the class-AB loop at 10 mA in fast mode and 1 mA in low-power mode | ≥ 45 deg | 17.0 to 44.5 deg in 15 of 18 runs; at slow in fast mode no operating point (not met) | classab_loop |
 | fbf_lag_code0, _code16, _code31, FBF's 90 % lag behind a fast VOUT edge | ≤ 5 ns | 0.004 to 0.022 ns | divider_lag |
-| slow_loop_tau, slow loop time constant at 1 mA | ≤ 7 us (SETTLE/5) | 4.5 to 6.0 us | slowloop |
-| summing_offset_ratio, offset current at no load over the tails' floor, six samples at tt | ≤ 0.25 | 0.23 to 1.93 in five samples, no operating point in sample 2 (not met) | summing |
-| summing_net_ratio, net current on the integrating node at 10 mA over the clamped tail, same samples | ≤ 0.25 | 0.06 to 1.93 (not met) | summing |
-| sense_loop_gain, peak gain of the sense copy's own loop (stretch) | ≤ 0 dB | -6.1 and -5.6 dB at fast and tt, no crossover; no operating point at slow | sense_loop |
-| gate_delay_0p1ma, _1ma, _10ma, _1ma_lp, gate path's phase at 10 MHz as a delay (stretch) | 6, 2.5, 0.7, 2 ns | 3.9 to 4.6, 6.8 to 8.4, 6.6 to 8.2, 9.9 to 11.4 ns | gatepath |
-| gate_gain_10ma, ground_current_10ma (stretch) | none | 2.2 to 2.3, 1.08 to 1.18 mA | gatepath |
+| slow_loop_tau, slow loop time constant at 1 mA | ≤ 7 us (SETTLE/5) | 4.4 to 6.1 us | slowloop |
+| summing_offset_ratio, offset current at no load over the tails' floor, six samples at tt | ≤ 0.25 | 1.50 to 1.85 in samples 2, 4 and 5; no operating point in samples 1, 3 and 6 (not met) | summing |
+| summing_net_ratio, net current on the integrating node at 10 mA over the clamped tail, same samples | ≤ 0.25 | 0.02 to 0.23 in samples 2, 4 and 5 (not met) | summing |
+| release_error, 0.1 to 10 mA and back, on mismatch samples | ≤ 12 mV | 0.06 to 5.7 mV in 16 of 18 runs; 21.6 and 22.1 mV in tt and slow sample 4 (not met) | release |
+| sense_loop_gain, peak gain of the sense copy's own loop (stretch) | ≤ 0 dB | -6.7 dB at fast, no crossover; no operating point at tt and slow | sense_loop |
+| gate_delay_0p1ma, _1ma, _10ma, _1ma_lp, gate path's phase at 10 MHz as a delay (stretch) | 6, 2.5, 0.7, 2 ns | 3.9 to 4.6, 6.7 to 8.4, 7.1 to 8.3, 9.9 to 10.9 ns (no operating point at slow in low-power mode) | gatepath |
+| gate_gain_10ma, ground_current_10ma (stretch) | none | 2.15 to 2.21, 1.14 to 1.25 mA | gatepath |
 
-Start-up on the present cells: the start-up bench now takes the final value over the last 5 us of a run that ends 60 us after each event. In the clean-clone CI run of commit a3132d0, on these cells with the OTA and the buffer extracted, every case of the start-up row settles in 0.18 to 17.86 us at tt, slow and fast (the slowest: slow, low-power mode, 1 mA with 100 pF), and in a signoff sim of the bench the slow-hot crossing in low-power mode at 1 mA with 0 and 100 pF took 20.3 and 20.4 us (startup_slow_hot, not met). At start-up in low-power mode with a load and no SRAM capacitance, VOUT overshoots towards VIN before it settles: by 0.52 to 0.54 V at 1 mA at tt and slow, and by 0.14 V with 100 pF of SRAM at the slow-hot crossing (the same signoff sim).
+Start-up: the start-up bench takes the final value over the last 5 us of a run that ends 60 us after each event, and every case settles within 10.84 us at tt, slow and fast and within 11.7 us at the slow-hot crossing, where it took 20.3 to 20.4 us before the OTA's start-up boost. At start-up in low-power mode with a load and no SRAM capacitance, VOUT overshoots towards VIN before it settles: by 0.52 to 0.54 V at 1 mA at tt, slow and the slow-hot crossing and 0.22 V at the fast corner (the same CI run).
 
-The slow loop crosses at 19 to 32 kHz with 76 to 84 deg of margin at the VA probe in every case of the stability bench, against 25 to 29 kHz from the loop-design script, and its time constant at 1 mA is at most 6.0 us, so the search waits SETTLE = 35 cycles of the 1 MHz clock and the trim range bench holds each code for 35 us. FB, the rppd tap that feeds the OTA, takes 225 to 287 ns to half of a VOUT edge and 616 to 756 ns to 90 % (divider_lag, a schematic block in the same run). The summing circuit's offset is the common cause of the open rows other than droop and phase_margin: with VG at VIN the input tails run at their 0.1 uA floor and cannot pull VG down against it, and at 10 mA the mismatch of the sense copy's chain exceeds the clamped tail (doc/notes, "Summing circuit offset against the input tails").
+The slow loop crosses at 21 to 33 kHz with 75 to 84 deg of margin at the VA probe in every case of the stability bench, against 25 to 29 kHz from the loop-design script, and its time constant at 1 mA is at most 6.1 us, so the search waits SETTLE = 35 cycles of the 1 MHz clock and the trim range bench holds each code for 35 us. FB, the rppd tap that feeds the OTA, takes 225 to 287 ns to half of a VOUT edge and 616 to 756 ns to 90 % (divider_lag, a schematic block in the same run). The summing circuit's offset is the common cause of the open rows other than droop and phase_margin: with VG at VIN the input tails run at their 0.1 uA floor and cannot pull VG down against it, and at 10 mA the mismatch of the sense copy's chain exceeds the clamped tail (doc/notes, "Summing circuit offset against the input tails").
 
-Untrimmed error. Over the 19 trim runs (the nominal run at tt and 18 mismatch samples at the three corners), VOUT before trim has a standard deviation of 1.5 mV about a mean 0.5 mV above 1.200 V and stays within 2.5 mV of it. The extracted OTA's offset sigma is 1.18 mV at FB (2.4 mV at VOUT) from 30 samples of the ota bench at tt, 1.53 mV on the schematic, and earlier runs of that bench on the schematic that split it gave 0.65 mV from its pair and 1.42 mV from its mirror. The buffer's input offset is absorbed by VA and does not reach VOUT. The divider's mismatch and the comparator's offset (1.10 mV sigma) move the trimmed error only. The six samples that the trim bench draws for the whole regulator are too few for a sigma of their own, so the split is given from the block benches.
+Untrimmed error. Over the 19 trim runs (the nominal run at tt and 18 mismatch samples at the three corners), VOUT before trim has a standard deviation of 3.6 mV about a mean 2.1 mV above 1.200 V and stays within 7.5 mV of that mean. The extracted OTA's offset sigma is 1.41 mV at FB (2.8 mV at VOUT) from 30 samples of the ota bench at tt, and earlier runs of that bench on the schematic that split it gave 0.65 mV from its pair and 1.42 mV from its mirror. The buffer's input offset is absorbed by VA and does not reach VOUT. The divider's mismatch and the comparator's offset (1.10 mV sigma) move the trimmed error only. The six samples that the trim bench draws for the whole regulator are too few for a sigma of their own, so the split is given from the block benches.
 
-In the CI run signoff noted five benches whose operating point converged only by ngspice's transient fallback: stability, noise, droop, load regulation and slowloop (doc/notes, "Operating point of the closed loops"); iq, noted on the schematic, was not noted with the blocks extracted. Each fails unless its state is settled: stability and noise check VOUT, FB, VA, VG and every bias branch after their 40 us operating-point transient, and the transient benches, iq among them, check from their own waveform that VOUT is settled before and after the event they measure. The stability bench's known-answer tests break each condition of its check alone on a stand-in, and a run on the regulator with the transient cut to 2 us printed the state vout=1.668 va=0.600 vg=1.505 and "Error: the operating point is not the settled, regulating state" (signoff sim at tt, fast mode, no load, on the schematic before the layouts).
+In the CI run signoff noted seven benches whose operating point converged only by ngspice's transient fallback: droop, load regulation, iq, stability, noise, release and slowloop (doc/notes, "Operating point of the closed loops"). Each fails unless its state is settled: stability and noise check VOUT, FB, VA, VG and every bias branch after their 40 us operating-point transient, and the transient benches check from their own waveform that VOUT is settled before and after the event they measure. The stability bench's known-answer tests break each condition of its check alone on a stand-in, and a run on the regulator with the transient cut to 2 us printed the state vout=1.668 va=0.600 vg=1.505 and "Error: the operating point is not the settled, regulating state" (signoff sim at tt, fast mode, no load, on the schematic before the layouts).
 
-signoff/pending lists every row that is not met, with its figure and reason, and every part not built yet; CI prints it. The crossings of the corners (slow and hot, fast and cold at 1.75 V, passives against transistors) are in doc/crossings.md, run by `make crossings` outside CI on the cells of a453b38. There is no datasheet yet (signoff/pending). The figures above are those of a `bash .ci/run` on a clean clone of commit e2b3c35 with an empty HOME, on this machine's 8 cores: it ended with exit 0, SIGNOFF OPEN for the regulator and SIGNOFF PASS for the OTA and the buffer, with both planted faults caught, in 31 minutes 12 seconds of wall time and 235 core-minutes (user and system time of the run). That is over the 30-minute aim of CI. The tests took 3 minutes 22 seconds beside the sign-off. A clean-clone run of commit 52d8391, with the tests run first on their own, gave the same figures in 31 minutes 13 seconds and 210 core-minutes, the tests taking 2 minutes 19 seconds. The run is bound by its CPU time (about 29 minutes of the 8 cores' time besides the set-up), of which the trim bench takes about 86 core-minutes and the stability bench about 76.
+signoff/pending lists every row that is not met, with its figure and reason, and every part not built yet; CI prints it. The crossings of the corners (slow and hot, fast and cold at 1.75 V, passives against transistors) are in doc/crossings.md, run by `make crossings` outside CI on the cells of a453b38. There is no datasheet yet (signoff/pending). The figures above are those of a `bash .ci/run` on a clean clone of commit 6c918e9 with an empty HOME, on this machine's 8 cores, in 87 minutes 36 seconds of wall time and 677 core-minutes (user and system time of the run), over the 30-minute aim of CI; the tests took 4 minutes 16 seconds. It ended with exit 1: SIGNOFF PASS for the OTA and the buffer with both planted faults caught, and SIGNOFF FAIL for the regulator, because the load regulation bench, and the droop bench, whose row is open, stopped at the slow corner with "timestep too small" at VIN while VIN rose, where the OTA's boost timer floats while it is disabled. Both now stand in signoff/pending. Two devices that held the timer's nodes while disabled let those two benches run through in a signoff sim at the slow corner (0.281 mV and 594 mV) but stopped the start-up bench's EN-cycle case at the slow-hot crossing the same way, so they were not kept (doc/notes, "Start-up misses 20 us at the slow corner").
 
 ![VOUT and step size against the trim code](doc/plots/trimrange.png)
 
@@ -86,8 +91,8 @@ The error amplifier ramrail_ota and the class-AB buffer ramrail_buffer are drawn
 
 | block | area | devices drawn (units) | DRC | LVS | locked row on the extracted layout, CI run named under Results |
 |---|---|---|---|---|---|
-| ramrail_ota | 9,053 um² | 50 | 0 errors | match | ota_offset 1.18 mV (≤ 3.75 mV), sigma of 30 samples at tt |
-| ramrail_buffer | 10,967 um² | 278 | 0 errors | match | buffer_phase_margin 54.3 to 65.8 deg (≥ 45 deg) |
+| ramrail_ota | 9,372 um² | 61 | 0 errors | match | ota_offset 1.41 mV (≤ 3.75 mV), sigma of 30 samples at tt |
+| ramrail_buffer | 12,514 um² | 284 | 0 errors | match | buffer_phase_margin 56.0 to 66.6 deg (≥ 45 deg) |
 
 DRC is the kit's KLayout deck and LVS is Magic's extraction matched by netgen, both run by signoff. layout/rules.py measures two of the kit's rules on both GDS files in CI as well (`make rules`): LU.b, and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. Its tests build small layouts with a known violation of each rule and clean ones (tests/cases/layout_rules.py). Magic extracts every finger as a transistor of its own, so layout/merge_units.py joins the units on the same nets again before the benches simulate them (`make extracted`), with every wiring capacitor kept (doc/notes, "Extracted OTA and buffer in the regulator's benches").
 
