@@ -4,7 +4,10 @@ ramrail load regulation, fast mode, 0 to 10 mA
 .csparam ramp_at={t_ramp} run_to={t_stop}
 .include benches/inc/harness.inc
 .include cells/ramrail_ldo.sp
-.option method=gear reltol=1e-4
+* 1 Tohm from every node to ground (rshunt), as in the start-up and stability benches: without it
+* the slow corner's run stopped with "timestep too small" at VIN as VIN rose, on the OTA with its
+* start-up boost (doc/notes, "Timestep too small at the supply node").
+.option method=gear reltol=1e-4 rshunt=1e12
 
 xdut vin 0 vout vddd ref vtrim en mode c0 c1 c2 c3 c4 strobe cmp ramrail_ldo
 

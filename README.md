@@ -33,7 +33,7 @@ The script takes the plan's 6, 2.5 and 0.7 ns of gate-path delay at 0.1, 1 and 1
 
 ## Results
 
-The figures in the tables and paragraphs of this section come from one `signoff run` of each configuration in signoff/, in the clean-clone CI run of commit 6c918e9 named at the end of this section, over every corner and mismatch sample of the row unless the row names fewer, on the cells beside this README. signoff/pending gives the figure of every unmet row. The OTA and the class-AB buffer are simulated from their extracted layouts (Magic's wiring capacitance, each device's fingers joined again) and the other blocks from their schematics (the kit's models, junction areas and estimated wire loads), so every figure of the regulator's table is one of that mix, marked "extracted OTA and buffer". signoff's own table calls these figures "on the schematic". The block rows ota_offset and buffer_phase_margin are also run on each block alone. The loop-design script's prediction is given beside the rows it predicts.
+The figures in the tables and paragraphs of this section come from one `signoff run` of each configuration in signoff/, in the clean-clone CI run of commit 6c918e9 named at the end of this section, over every corner and mismatch sample of the row unless the row names fewer, on the cells beside this README; the droop and load regulation benches have since taken rshunt, and their figures, marked "signoff sim", come from a `signoff sim` of both at the three corners. signoff/pending gives the figure of every unmet row. The OTA and the class-AB buffer are simulated from their extracted layouts (Magic's wiring capacitance, each device's fingers joined again) and the other blocks from their schematics (the kit's models, junction areas and estimated wire loads), so every figure of the regulator's table is one of that mix, marked "extracted OTA and buffer". signoff's own table calls these figures "on the schematic". The block rows ota_offset and buffer_phase_margin are also run on each block alone. The loop-design script's prediction is given beside the rows it predicts.
 
 | row | limit | figure (extracted OTA and buffer) | loop-design prediction (model) | bench |
 |---|---|---|---|---|
@@ -43,8 +43,8 @@ The figures in the tables and paragraphs of this section come from one `signoff 
 | trim_span | ≥ 76 mV | 77.54 to 77.59 mV | | trimrange |
 | trim_step_max, trim_step_min | 2.25 to 2.75 mV | 2.345 to 2.664 mV | | trimrange |
 | comparator_offset, sigma of 30 samples, tt | ≤ 1.5 mV | 1.10 mV | | comparator |
-| droop, 0.1 to 10 mA in 100 ns, fast mode | ≤ 150 mV | 405 (fast), 462 (tt) mV; at slow the run stops with "timestep too small" at VIN as VIN rises (not met) | 163 to 187 mV | droop |
-| load_regulation, 0 to 10 mA, fast mode | ≤ 8 mV | 0.018 (tt), 0.085 mV (fast); at slow the run stops with "timestep too small" at VIN as VIN rises (not met) | | loadreg |
+| droop, 0.1 to 10 mA in 100 ns, fast mode | ≤ 150 mV | 405 (fast), 467 (tt), 590 mV (slow), signoff sim (not met) | 163 to 187 mV | droop |
+| load_regulation, 0 to 10 mA, fast mode | ≤ 8 mV | 0.018 (tt), 0.086 (fast), 0.279 mV (slow), signoff sim | | loadreg |
 | iq_fast, iq_lp, tt | ≤ 160 uA, ≤ 40 uA | 75.3 uA, 32.5 uA | | iq |
 | phase_margin, 24 cases, worse of the gate and VA probes | ≥ 45 deg | 33.7 deg worst (fast, low-power mode, 1 mA, no SRAM); 20 of 24 cases 47.3 to 74.4 deg, four below 45 deg (not met) | 41.7 to 58.8 deg | stability |
 | buffer_phase_margin | ≥ 45 deg | 56.0 to 66.6 deg (also on the buffer alone) | | buffer_loop |
@@ -79,7 +79,7 @@ Untrimmed error. Over the 19 trim runs (the nominal run at tt and 18 mismatch sa
 
 In the CI run signoff noted seven benches whose operating point converged only by ngspice's transient fallback: droop, load regulation, iq, stability, noise, release and slowloop (doc/notes, "Operating point of the closed loops"). Each fails unless its state is settled: stability and noise check VOUT, FB, VA, VG and every bias branch after their 40 us operating-point transient, and the transient benches check from their own waveform that VOUT is settled before and after the event they measure. The stability bench's known-answer tests break each condition of its check alone on a stand-in, and a run on the regulator with the transient cut to 2 us printed the state vout=1.668 va=0.600 vg=1.505 and "Error: the operating point is not the settled, regulating state" (signoff sim at tt, fast mode, no load, on the schematic before the layouts).
 
-signoff/pending lists every row that is not met, with its figure and reason, and every part not built yet; CI prints it. The crossings of the corners (slow and hot, fast and cold at 1.75 V, passives against transistors) are in doc/crossings.md, run by `make crossings` outside CI on the cells of a453b38. There is no datasheet yet (signoff/pending). The figures above are those of a `bash .ci/run` on a clean clone of commit 6c918e9 with an empty HOME, on this machine's 8 cores, in 87 minutes 36 seconds of wall time and 677 core-minutes (user and system time of the run), over the 30-minute aim of CI; the tests took 4 minutes 16 seconds. It ended with exit 1: SIGNOFF PASS for the OTA and the buffer with both planted faults caught, and SIGNOFF FAIL for the regulator, because the load regulation bench, and the droop bench, whose row is open, stopped at the slow corner with "timestep too small" at VIN while VIN rose, where the OTA's boost timer floats while it is disabled. Both now stand in signoff/pending. Two devices that held the timer's nodes while disabled let those two benches run through in a signoff sim at the slow corner (0.281 mV and 594 mV) but stopped the start-up bench's EN-cycle case at the slow-hot crossing the same way, so they were not kept (doc/notes, "Start-up misses 20 us at the slow corner").
+signoff/pending lists every row that is not met, with its figure and reason, and every part not built yet; CI prints it. The crossings of the corners (slow and hot, fast and cold at 1.75 V, passives against transistors) are in doc/crossings.md, run by `make crossings` outside CI on the cells of a453b38. There is no datasheet yet (signoff/pending). The figures above are those of a `bash .ci/run` on a clean clone of commit 6c918e9 with an empty HOME, on this machine's 8 cores, in 87 minutes 36 seconds of wall time and 677 core-minutes (user and system time of the run), over the 30-minute aim of CI; the tests took 4 minutes 16 seconds. It ended with exit 1: SIGNOFF PASS for the OTA and the buffer with both planted faults caught, and SIGNOFF FAIL for the regulator, because the load regulation bench, and the droop bench, whose row is open, stopped at the slow corner with "timestep too small" at VIN while VIN rose. Both benches now add 1 Tohm from every node to ground (rshunt), as the start-up and stability benches do, and a `signoff sim` of both at tt, slow and fast ran through (doc/notes, "Timestep too small at the supply node"). A clean-clone CI run with that change has not been made.
 
 ![VOUT and step size against the trim code](doc/plots/trimrange.png)
 

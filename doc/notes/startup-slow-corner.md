@@ -26,9 +26,9 @@ Each is a `signoff sim` of the start-up bench on the extracted OTA and buffer, a
 2. The OTA's tail from 125 to 188 nA as well, which makes the mirror node settle and the slow loop run 1.4 times faster (gm_OTA 1.89 to 2.22 uS, ota bench): the loop-design script predicted 1.9 to 2.9 degrees less margin at no load with 150 pF, and the start-up bench read 14.1 us at the slow corner and 15.5 us at the slow-hot crossing, but the stability bench read 43.7 deg at tt in fast mode at no load with 100 pF, a case that read 47.3 deg or more with 125 nA in the clean-clone CI run of commit a9dff4f. Not kept.
 3. The start-up boost above, with the 125 nA tail kept for the running loop. Development transients of the low-power 1 mA case (extracted OTA with the boost added to its netlist): 11.5 us at the slow-hot crossing, 10.7 us at the slow corner, 7.9 us at tt and 6.7 us at the fast corner. With a 0.24 pF timer charged at 17 nA the slow corner's run stopped with "timestep too small" at the boost switch's gate at the release, so the timer copies the timeout's 62 nA and 0.97 pF. On the drawn OTA, a `signoff sim` of the start-up bench at the slow corner, which also runs the slow-hot crossing, read 6.9 to 10.8 us at the slow corner and 7.1 to 11.7 us at the slow-hot crossing over every case of the row. Kept.
 
-In the clean-clone CI run of commit 6c918e9 the load regulation and droop benches stopped at the slow corner with "timestep too small" at VIN at 0.60 us, while VIN rose. The boost timer's nodes BC and BNB, and with them the boost switch's gate, float while the OTA is disabled; in a copy of that run's netlist, tying the switch off or adding 10 fF at any one of those nodes let the load regulation run go on. Two devices that held those nodes while disabled, as XTOFF and XTPOFF hold the timeout's (one clearing C_B, one holding BNB high), let the load regulation and droop benches run through in a `signoff sim` at the slow corner (0.281 mV and 594 mV), but the start-up bench's EN-cycle case at the slow-hot crossing in low-power mode then stopped the same way, 32.3 us into the run, near the release after EN returns. As the note "Timestep too small at the supply node" found for earlier stops, these move with the netlist rather than with a fault of the circuit, and no form was found in the time that carried every bench through, so the two devices were not kept; load_regulation stands in signoff/pending with the slow corner's stop.
+In the clean-clone CI run of commit 6c918e9 the load regulation and droop benches stopped at the slow corner with "timestep too small" at VIN at 0.60 us, while VIN rose. The boost timer's nodes BC and BNB, and with them the boost switch's gate, float while the OTA is disabled; in a copy of that run's netlist, tying the switch off or adding 10 fF at any one of those nodes let the load regulation run go on. Two devices that held those nodes while disabled, as XTOFF and XTPOFF hold the timeout's (one clearing C_B, one holding BNB high), let the load regulation and droop benches run through in a `signoff sim` at the slow corner (0.281 mV and 594 mV), but the start-up bench's EN-cycle case at the slow-hot crossing in low-power mode then stopped the same way, 32.3 us into the run, near the release after EN returns. As the note "Timestep too small at the supply node" found for earlier stops, these move with the netlist rather than with a fault of the circuit, and no form was found in the time that carried every bench through, so the two devices were not kept. The load regulation and droop benches take rshunt instead, as the start-up and stability benches do, and a `signoff sim` of both ran through at tt, slow and fast (0.018 to 0.279 mV, and 405 to 590 mV on the open droop row).
 
 The same CI run shows what the boost costs elsewhere. The start with the gate held at ground, an open row, winds VA down faster while VOUT is high: 32.8 to 36.6 us at tt and fast, and at the slow corner VOUT still moves by more than 1 mV at 60 us. release_error, an open row, read 21.6 and 22.1 mV in tt and slow sample 4, against at most 5.1 mV before the boost, while fast sample 2, which gave no figure before, now reads within 5.7 mV. Neither has been traced further.
 
 ## Status
-Met at every corner and at the slow-hot crossing: the start-up row reads 0.35 to 10.84 us over its cases at tt, slow and fast and startup_slow_hot 6.31 to 11.67 us, in the clean-clone CI run of commit 6c918e9; the row startup_slow_hot has left signoff/pending. The load regulation bench's stop at the slow corner, which came with the boost, is open.
+Met at every corner and at the slow-hot crossing: the start-up row reads 0.35 to 10.84 us over its cases at tt, slow and fast and startup_slow_hot 6.31 to 11.67 us, in the clean-clone CI run of commit 6c918e9; the row startup_slow_hot has left signoff/pending.
