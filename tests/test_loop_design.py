@@ -251,3 +251,21 @@ def test_tail_law_takes_lanes_of_their_own():
     scale = loop_design.tail_scale(np.array([1e-2, 1e-2]), np.array([0.05, 0.05]), np.array([1.05e-4, 2.5e-4]),
                                    np.array([0.0, 1e-3]), np.array([0.0, 0.39]))
     assert scale == pytest.approx([1.0, 11 * 1.39 / (1 + 0.39 * 11)], rel=1e-9)
+
+
+# START-UP BOOST
+def test_boost_doubles_the_slow_loop():
+    tables = loop_design.load_tables()
+    loop = loop_design.cell_loop("tt", "fast")
+    boosted = loop_design.replace(loop, slow_rate=loop.slow_rate * loop_design.BOOST[0])
+    assert 1 / loop.slow_rate == pytest.approx(8.9e-12 / 1.52e-6, rel=1e-6)
+    assert 1 / boosted.slow_rate == pytest.approx(8.9e-12 / 1.52e-6 / 2, rel=1e-6)
+    normal = loop_design.corner_margins(loop, tables, ["tt"], "fast")
+    fast = loop_design.corner_margins(boosted, tables, ["tt"], "fast")
+    slow_normal = [r["crossover"] for r in normal if r["probe"] == "VA"]
+    slow_fast = [r["crossover"] for r in fast if r["probe"] == "VA"]
+    # The VA loop is gm_OTA/C_A over s times a fast loop near unity there, so its crossover doubles.
+    for before, after in zip(slow_normal, slow_fast):
+        assert after / before == pytest.approx(2.0, rel=0.1)
+    # More slow-loop gain takes phase from the gate loop, so its worst margin falls.
+    assert loop_design.worst_margin(fast)["margin"] < loop_design.worst_margin(normal)["margin"]

@@ -15,7 +15,7 @@ Ramrail is a capacitor-less low-dropout regulator in IHP SG13G2 for the 1.200 V 
  VTRIM ─► latched comparator ─► CMP ─► trim logic (VDDD) ─► CODE[4:0] ─► level shifters ─► tap tree
 ```
 
-Two loops share the pass device. The fast loop is the class-AB buffer: its input pairs compare FBF with VA and integrate the difference on the Miller capacitors (K_I), and C_f feeds the derivative of VOUT into the same integrator (K_P = C_f/C_M). The slow loop is the OTA, which moves VA until FB equals VREF and so sets the DC value. A sense copy of the pass device (two fingers of the pass array) biases the summing circuit, the mesh reference and the input tails, so the gate path speeds up with the load. The input tails take four tenths of the copy's current up to a clamp reached at 0.25 mA, with a floor of 5% of the clamp, so K_I falls towards no load. A tenth of the copy's current adds to the tails without a clamp, so the pairs can always steer more than the copy's chain leaves on the integrating node, and a MOS resistor between each pair's two sources holds g_f near 2/R as the tail grows. While VOUT is below an NMOS threshold, a start-up pull of 2 uA brings the gate down. The OTA holds VA at VREF after enable until FB has come within about 65 mV of VREF and its own nodes have settled, or until a timeout, and a second tail doubles its transconductance from enable until a timer ends 5 to 13 us after that release, so that the slow loop removes the buffer's offset from the held VA at twice its running speed.
+Two loops share the pass device. The fast loop is the class-AB buffer: its input pairs compare FBF with VA and integrate the difference on the Miller capacitors (K_I), and C_f feeds the derivative of VOUT into the same integrator (K_P = C_f/C_M). The slow loop is the OTA, which moves VA until FB equals VREF and so sets the DC value. A sense copy of the pass device (two fingers of the pass array) biases the summing circuit, the mesh reference and the input tails, so the gate path speeds up with the load. The input tails take four tenths of the copy's current up to a clamp reached at 0.25 mA, with a floor of 5% of the clamp, so K_I falls towards no load. A tenth of the copy's current adds to the tails without a clamp, so the pairs can always steer more than the copy's chain leaves on the integrating node, and a MOS resistor between each pair's two sources holds g_f near 2/R as the tail grows. While VOUT is below an NMOS threshold, a start-up pull of 2 uA brings the gate down. The OTA holds VA at VREF after enable until FB has come within about 65 mV of VREF and its own nodes have settled, or until a timeout, and a second tail doubles its transconductance from enable until a timer, built as the timeout's, ends after that release, so that the slow loop removes the buffer's offset from the held VA at twice its running speed.
 
 The loop was sized first in sizing/loop_design.py (`make loop`), which repeats the plan's ideal-controller study on the kit's sweep of the pass device and then adds the C_f input's pole, the divider lag, a gate delay that follows the load, the clamped K_I and the slow loop. Its typical-corner table lands within 5.5% of the plan's droop figures and within 1 to 2 degrees of its margins (sizing/tables/loop_design.md, generated). With the cells' own C_f, C_M, g_f, C_A and gm_OTA, and with the plan's gate-path targets in place of measured delays, it predicts (model, from a run of `make loop` on the committed script):
 
@@ -27,7 +27,7 @@ The loop was sized first in sizing/loop_design.py (`make loop`), which repeats t
 | slow-hot crossing | 196 mV | 46.4° (no load, 150 pF) | 46.6° (no load, 150 pF) | 28 kHz |
 | fast-cold crossing | 153 mV | 45.5° (no load, 150 pF) | 45.8° (no load, 150 pF) | 26 kHz |
 
-While the OTA's start-up boost doubles gm_OTA, the same script predicts a slow-loop time constant C_A/gm_OTA of 2.8 to 3.2 us instead of 5.5 to 6.4 us, so that a 70 mV offset of FB leaves the 2% band in 4.9 to 5.6 us instead of 9.7 to 11.2 us, and a worst margin at the pass gate of 33.8 to 55.6° for the time the boost lasts (lowest at the fast corner, no load, 150 pF), against 41.7 to 58.8° (sizing/tables/loop_design.md, "Slow loop during the start-up boost").
+While the OTA's start-up boost doubles gm_OTA, the same script predicts (model, same run of `make loop`) a slow-loop time constant C_A/gm_OTA of 2.8 to 3.2 us instead of 5.5 to 6.4 us, so that a 70 mV offset of FB leaves the 2% band in 4.9 to 5.6 us instead of 9.7 to 11.2 us, and a worst margin at the pass gate of 33.8 to 55.6° for the time the boost lasts (lowest at the fast corner, no load, 150 pF), against 41.7 to 58.8° (sizing/tables/loop_design.md, "Slow loop during the start-up boost").
 
 The script takes the plan's 6, 2.5 and 0.7 ns of gate-path delay at 0.1, 1 and 10 mA, and 2 ns at 1 mA in low-power mode. The gatepath bench now measures the path from VOUT through C_f to VG with the regulator loop open and reads its phase at 10 MHz as a delay (extracted OTA and buffer, in the CI run named under Results): 3.9 to 4.6 ns at 0.1 mA, 6.7 to 8.4 ns at 1 mA, 7.1 to 8.3 ns at 10 mA and 9.9 to 10.9 ns at 1 mA in low-power mode at tt and fast (no operating point at slow), with a gain of 2.15 to 2.21 at 10 mA where K_P is 1.4. The path is not flat there: the sense copy's own loop lifts it near 2.5 MHz, and in one dev run of the bench on the schematic with the copy's drain held apart above 1 MHz the tt figures fell to 4.6, 3.4 and 1.5 ns (doc/notes, "Gate path slower than the plan"). Read as pure delays, 7.1 ns at the 95 to 123 MHz crossover of the 10 mA cases with no SRAM would leave no margin, while those cases keep 34.6 deg or more, so the figures are not fed to the script. The transistors' figures stand beside the script's predictions in the results below.
 
@@ -71,7 +71,7 @@ The project's own rows in signoff/ramrail.toml hold the plan's checks that the s
 | gate_delay_0p1ma, _1ma, _10ma, _1ma_lp, gate path's phase at 10 MHz as a delay (stretch) | 6, 2.5, 0.7, 2 ns | 3.9 to 4.6, 6.7 to 8.4, 7.1 to 8.3, 9.9 to 10.9 ns (no operating point at slow in low-power mode) | gatepath |
 | gate_gain_10ma, ground_current_10ma (stretch) | none | 2.15 to 2.21, 1.14 to 1.25 mA | gatepath |
 
-Start-up: the start-up bench takes the final value over the last 5 us of a run that ends 60 us after each event, and every case settles within 10.84 us at tt, slow and fast and within 11.7 us at the slow-hot crossing, where it took 20.3 to 20.4 us before the OTA's start-up boost. At start-up in low-power mode with a load and no SRAM capacitance, VOUT overshoots towards VIN before it settles: by 0.52 to 0.54 V at 1 mA at tt, slow and the slow-hot crossing and 0.22 V at the fast corner (the same CI run).
+Start-up: the start-up bench takes the final value over the last 5 us of a run that ends 60 us after each event, and every case settles within 10.84 us at tt, slow and fast and within 11.7 us at the slow-hot crossing, where a `signoff sim` of the bench on the cells of commit a3132d0, before the OTA's start-up boost, took 20.3 to 20.4 us. At start-up in low-power mode with a load and no SRAM capacitance, VOUT overshoots towards VIN before it settles: by 0.52 to 0.54 V at 1 mA at tt, slow and the slow-hot crossing and 0.22 V at the fast corner (the same CI run).
 
 The slow loop crosses at 21 to 33 kHz with 75 to 84 deg of margin at the VA probe in every case of the stability bench, against 25 to 29 kHz from the loop-design script, and its time constant at 1 mA is at most 6.1 us, so the search waits SETTLE = 35 cycles of the 1 MHz clock and the trim range bench holds each code for 35 us. FB, the rppd tap that feeds the OTA, takes 225 to 287 ns to half of a VOUT edge and 616 to 756 ns to 90 % (divider_lag, a schematic block in the same run). The summing circuit's offset is the common cause of the open rows other than droop and phase_margin: with VG at VIN the input tails run at their 0.1 uA floor and cannot pull VG down against it, and at 10 mA the mismatch of the sense copy's chain exceeds the clamped tail (doc/notes, "Summing circuit offset against the input tails").
 
@@ -79,7 +79,7 @@ Untrimmed error. Over the 19 trim runs (the nominal run at tt and 18 mismatch sa
 
 In the CI run signoff noted seven benches whose operating point converged only by ngspice's transient fallback: droop, load regulation, iq, stability, noise, release and slowloop (doc/notes, "Operating point of the closed loops"). Each fails unless its state is settled: stability and noise check VOUT, FB, VA, VG and every bias branch after their 40 us operating-point transient, and the transient benches check from their own waveform that VOUT is settled before and after the event they measure. The stability bench's known-answer tests break each condition of its check alone on a stand-in, and a run on the regulator with the transient cut to 2 us printed the state vout=1.668 va=0.600 vg=1.505 and "Error: the operating point is not the settled, regulating state" (signoff sim at tt, fast mode, no load, on the schematic before the layouts).
 
-signoff/pending lists every row that is not met, with its figure and reason, and every part not built yet; CI prints it. The crossings of the corners (slow and hot, fast and cold at 1.75 V, passives against transistors) are in doc/crossings.md, run by `make crossings` outside CI on the cells of a453b38. There is no datasheet yet (signoff/pending). The figures above are those of a `bash .ci/run` on a clean clone of commit 6c918e9 with an empty HOME, on this machine's 8 cores, in 87 minutes 36 seconds of wall time and 677 core-minutes (user and system time of the run), over the 30-minute aim of CI; the tests took 4 minutes 16 seconds. It ended with exit 1: SIGNOFF PASS for the OTA and the buffer with both planted faults caught, and SIGNOFF FAIL for the regulator, because the load regulation bench, and the droop bench, whose row is open, stopped at the slow corner with "timestep too small" at VIN while VIN rose. Both benches now add 1 Tohm from every node to ground (rshunt), as the start-up and stability benches do, and a `signoff sim` of both at tt, slow and fast ran through (doc/notes, "Timestep too small at the supply node"). A clean-clone CI run with that change has not been made.
+signoff/pending lists every row that is not met, with its figure and reason, and every part not built yet; CI prints it. The crossings of the corners (slow and hot, fast and cold at 1.75 V, passives against transistors) are in doc/crossings.md, run by `make crossings` outside CI on the cells of a453b38. There is no datasheet yet (signoff/pending). The figures above are those of a `bash .ci/run` on a clean clone of commit 6c918e9 with an empty HOME, on this machine's 8 cores, in 87 minutes 36 seconds of wall time and 677 core-minutes (user and system time of the run), over the 30-minute aim of CI; the tests took 4 minutes 16 seconds. It ended with exit 1: SIGNOFF PASS for the OTA and the buffer with both planted faults caught, and SIGNOFF FAIL for the regulator, because the load regulation bench, and the droop bench, whose row is open, stopped at the slow corner with "timestep too small" at VIN while VIN rose. Both benches now add 1 Tohm from every node to ground (rshunt), as the start-up and stability benches do, and a `signoff sim` of both at tt, slow and fast ran through (doc/notes, "Timestep too small at the supply node"). No clean-clone CI run of the committed state has finished: one of commit bb76735 was started and stopped unfinished, after its load regulation and droop benches had run through at all three corners with the figures above and its 16 finished stability cases had read this run's figures to the last digit.
 
 ![VOUT and step size against the trim code](doc/plots/trimrange.png)
 
