@@ -599,8 +599,9 @@ Whether a row is met is reported by the bench named in it, not in this table.
      - Class-AB loop at full load. The sense copy raises the mesh currents
        with the load, and the loop crossed near 160 MHz with 19 to 43°.
      - Misses classab_phase_margin_full_load
-     - None yet: C_D between GP and GN met it but cost the regulator 5° at
-       10 mA.
+     - None after three attempts: C_D between GP and GN cost the regulator
+       5° at 10 mA; a pedestal into ABS met it but doubled the quiescent
+       current's offset error (classab_bias 1.74). Open.
      - classab_phase_margin_full_load (classab_loop.sp)
      - Yes
    * - M1

@@ -94,6 +94,51 @@ KI_CLAMP_CELL = (2.5e-4, CELL + ": XMTC 2:5 of the copy, clamped by XMTK at 2 uA
 KI_PROPORTIONAL = (1e-3, CELL + ": XMTX, 1:10 of the copy, one clamp of tail a mA of pass current")
 KI_DEGENERATION = (0.39, CELL + ": XMRP and XMRN, gm R/2 of a pair device at the clamp")
 
+# CLASS-AB CONTROL LOOP
+# The folded mesh's class-AB loop, after de Langen and Huijsing, Section II (equations 10 to 12) and
+# Section III (equations 17 and 18). The class-AB amplifier XMCNB, a pair with XMCNA on their common
+# source XR, moves GP and GN apart, each held by its Miller capacitor to the still gate, its output
+# device's and its sensing device's C_gg and its wiring. The minimum selector's current returns
+# through r_AB = 1/g_m of XMSELD to ABG. With one output device driven hard the other's path alone
+# acts (weight 1), and in the quiescent state each path has a quarter, the paper's k. The NMOS path
+# passes three poles, the SENSE mirror, the SELM cascode and ABS; the PMOS path passes ABS alone.
+# The mesh node is taken as an integrator, since its own pole lies near 2 MHz, far below the crossover.
+AB_CELL = "cells/ramrail_buffer.sp"
+AB_SIZES = {  # name: (device kind, W in um, L in um)
+    "class_ab": ("nmos", 40.0, 0.45),     # XMCNB
+    "output_n": ("nmos", 32.0, 0.45),     # XMON
+    "output_p": ("pmos", 80.0, 0.45),     # XMOP
+    "sense_n": ("nmos", 8.0, 0.45),       # XMSEN2, output NMOS over k
+    "sense_p": ("pmos", 20.0, 0.45),      # XMSEN1, output PMOS over k
+    "mirror": ("pmos", 20.0, 0.45),       # XMSEL2 and XMSEL1
+    "reference": ("nmos", 8.0, 4.0),      # XMNREF and XMSELD
+}
+AB_K = 4
+AB_C_M = 0.4e-12  # XCMP and XCMN, each
+AB_WIRING = {"gn": 44e-15, "gp": 50e-15, "sense": 16e-15, "selm": 8e-15, "abs": 25e-15}
+AB_WIRING_SOURCE = ("Magic's extraction of the buffer's layout (make extracted), wiring capacitance summed on GN, GP, "
+                    "SENSE, SELM and ABS with ABG")
+# A studied change, not in the cell: XMNREF and XMSELD at W 2 um and L 1 um, the same W/L, and a
+# pedestal into ABS of one more reference current from copies of XMNREF's two sources, with XMSELD
+# two units, so that V_ABS = V_NREF still sets the selector's current while r_AB is halved.
+AB_STUDIED = {"reference": (2.0, 1.0), "pedestal": 1.0}
+AB_STUDIED_SOURCE = ("doc/notes, \"Class-AB loop margin at full load\", third attempt: XMNREF and XMSELD "
+                     "at W 2 um, L 1 um, and a pedestal of one reference current into ABS")
+# The class-AB amplifier's systematic offset, from its drains at GP and GN, moves the selector's current
+# by (1 + pedestal) (gm/ID of XMSELD) times that offset; the report gives it for 10 mV.
+AB_OFFSET = 0.010
+AB_COPY = 1 / 50  # XMSC, the sense copy of the pass array
+AB_NREF_SHARE = 1 / 12  # XMSPX
+AB_I_REF = {"fast": 3e-6, "low_power": 0.75e-6}
+AB_I_REF_SOURCE = "cells/ramrail_bias.sp: I_REF, 3 uA in fast mode, a quarter in low-power mode"
+AB_FULL_LOAD = {"fast": 1e-2, "low_power": 1e-3}
+# Current of one mesh NMOS leg: the top source, the sense copy's share and the light-load branch,
+# less the NMOS pair's drain, halved; read off the class-AB loop bench.
+AB_LEG = {("fast", 0.0): 3.2e-6, ("fast", 1e-2): 99e-6, ("low_power", 0.0): 1.4e-6, ("low_power", 1e-3): 14e-6}
+AB_LEG_SOURCE = "classab_loop bench at tt on the buffer's schematic, operating point of XMCNB at rest"
+AB_CORNERS = ("tt", "slow", "fast")
+AB_STATES = ("quiescent", "pmos driven", "nmos driven")
+
 # KIT AND CORNERS
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 MODELS = PDK / "models"
@@ -720,7 +765,112 @@ def study(tables):
     for count, loop in enumerate(cumulative):
         results["effects"].append({"effects": EFFECTS[:count], "droop": next(values),
                                    "margin": worst_margin(corner_margins(loop, tables, ["slow_hot"]))})
+    results["classab"] = classab_study()
     return results
+
+
+# CLASS-AB LOOP MODEL
+def device_table(kind, corner):
+    """The sizing table of one sg13_hv device at a corner: {L in um: (log ID/W, gm/ID, fT)} sorted by ID/W."""
+    path = TABLES / f"hv_{kind}_{corner}.csv"
+    if not path.exists():
+        raise TableError(f"{path} is missing; run sizing/gmid.py")
+    rows = {}
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    header = lines[0].split(",")
+    for name in ("l_um", "id_per_w_ua_um", "gm_id_per_v", "ft_mhz"):
+        if name not in header:
+            raise TableError(f"{path}: no column {name}")
+    index = {name: header.index(name) for name in header}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        try:
+            values = [float(fields[index[name]]) for name in ("l_um", "id_per_w_ua_um", "gm_id_per_v", "ft_mhz")]
+        except (ValueError, IndexError):
+            raise TableError(f"{path}:{number}: not a row of numbers: {line!r}") from None
+        rows.setdefault(values[0], []).append(values[1:])
+    table = {}
+    for length, points in rows.items():
+        points = np.array(sorted(p for p in points if p[0] > 0))
+        table[length] = (np.log(points[:, 0]), points[:, 1], points[:, 2])
+    return table
+
+
+def device_point(tables, kind, corner, width, length, current):
+    """gm and C_gg of a device of width and length in um carrying current, from the sizing table."""
+    table = tables[(kind, corner)]
+    if length not in table:
+        raise TableError(f"the {kind} table at {corner} has no L = {length} um")
+    log_density, gm_id, ft = table[length]
+    density = math.log(current / width * 1e6)
+    if not log_density[0] <= density <= log_density[-1]:
+        raise TableError(f"{current * 1e6:.3g} uA in W = {width} um is outside the {kind} table at {corner}")
+    gm = float(np.interp(density, log_density, gm_id)) * current
+    return gm, gm / (2 * math.pi * float(np.interp(density, log_density, ft)) * 1e6)
+
+
+def classab_gain(tables, corner, mode, load, state, pedestal, omega=OMEGA, reference=None):
+    """Loop gain of the class-AB loop at a pass load in a state, with pedestal times XMNREF's current into ABS;
+    reference is XMNREF's (W, L) in um, the cell's by default."""
+    if state not in AB_STATES:
+        raise ValueError(f"unknown state {state!r}")
+    copy = (load + DIVIDER_CURRENT) * AB_COPY
+    selector = AB_I_REF[mode] + copy * AB_NREF_SHARE
+    leg = AB_LEG[(mode, load)]
+
+    def point(name, current, units=1):
+        kind, width, length = AB_SIZES[name]
+        if name == "reference" and reference is not None:
+            width, length = reference
+        gm, cgg = device_point(tables, kind, corner, width * units, length, current)
+        return gm, cgg
+
+    g_ab = point("class_ab", leg)[0] / 2
+    gm_ref, c_ref = point("reference", selector * (1 + pedestal), 1 + pedestal)
+    c_abs = c_ref + point("class_ab", leg)[1] + AB_WIRING["abs"]
+    # The sensing devices carry twice the selector's current at rest and once its current at the minimum.
+    sense = selector * (2 if state == "quiescent" else 1)
+    gm_n, c_n = point("sense_n", sense)
+    gm_p, c_p = point("sense_p", sense)
+    c_gn = AB_C_M + point("output_n", sense * AB_K)[1] + c_n + AB_WIRING["gn"]
+    c_gp = AB_C_M + point("output_p", sense * AB_K)[1] + c_p + AB_WIRING["gp"]
+    gm_mirror, c_mirror = point("mirror", sense)
+    s = 1j * omega
+    abs_pole = 1 + s * c_abs / gm_ref
+    path_n = gm_n / c_gn / ((1 + s * (2 * c_mirror + AB_WIRING["sense"]) / gm_mirror)
+                            * (1 + s * (c_p + AB_WIRING["selm"]) / gm_p) * abs_pole)
+    path_p = gm_p / c_gp / abs_pole
+    weights = {"quiescent": (0.25, 0.25), "pmos driven": (1.0, 0.0), "nmos driven": (0.0, 1.0)}[state]
+    return g_ab / gm_ref / s * (weights[0] * path_n + weights[1] * path_p)
+
+
+def classab_offset_error(tables, corner, mode, load, pedestal, reference=None):
+    """Relative change of the selector's current for AB_OFFSET of class-AB amplifier offset."""
+    copy = (load + DIVIDER_CURRENT) * AB_COPY
+    selector = AB_I_REF[mode] + copy * AB_NREF_SHARE
+    kind, width, length = AB_SIZES["reference"]
+    if reference is not None:
+        width, length = reference
+    gm, _ = device_point(tables, kind, corner, width * (1 + pedestal), length, selector * (1 + pedestal))
+    return gm * AB_OFFSET / selector
+
+
+def classab_study(corners=AB_CORNERS):
+    tables = {(kind, corner): device_table(kind, corner) for kind in ("nmos", "pmos") for corner in corners}
+    rows = []
+    for corner in corners:
+        for mode in ("fast", "low_power"):
+            for load in (0.0, AB_FULL_LOAD[mode]):
+                for state in AB_STATES:
+                    cell = classab_gain(tables, corner, mode, load, state, 0.0)
+                    studied = classab_gain(tables, corner, mode, load, state, AB_STUDIED["pedestal"],
+                                           reference=AB_STUDIED["reference"])
+                    rows.append({"corner": corner, "mode": mode, "load": load, "state": state,
+                                 "cell": phase_margin(OMEGA, cell, 1), "studied": phase_margin(OMEGA, studied, 1),
+                                 "error_cell": classab_offset_error(tables, corner, mode, load, 0.0),
+                                 "error_studied": classab_offset_error(tables, corner, mode, load,
+                                                                       AB_STUDIED["pedestal"], AB_STUDIED["reference"])})
+    return rows
 
 
 # REPORT
@@ -893,6 +1043,48 @@ def report(tables, results):
 
     lines += [
         "",
+        "## Class-AB control loop",
+        "",
+        "The folded mesh's class-AB loop (de Langen and Huijsing, Sections II and III): the class-AB amplifier's "
+        "g_AB, half of XMCNB's g_m, charges GP and GN, each held by its Miller capacitor to the still gate, its "
+        "output device's and its sensing device's C_gg and its wiring, and the minimum selector's current "
+        "returns through r_AB = 1/g_m of XMSELD. With one output device driven hard the other's sensing path "
+        "acts alone; at rest each has a quarter. The NMOS path passes the poles of the SENSE mirror, the SELM "
+        "cascode and ABS, the PMOS path that of ABS alone, each a device's g_m over the C_gg on its node. "
+        "Device figures come from the sizing tables (sizing/gmid.py) at each device's current: the selector at "
+        "I_REF plus a twelfth of the sense copy, and one mesh leg at the current of the leg entry below. Every "
+        "C_gg is taken whole and each pole apart, so the margins read low against the bench; the crossovers "
+        "are the model's main result. The driven rows drive one output device hard; the class-AB loop bench's "
+        "0.3 mA drive does so at no load and in low-power mode at 1 mA, but at 10 mA in fast mode, where each "
+        "output device carries about 0.17 mA at rest, it leaves both paths acting, between this table's "
+        "quiescent and driven rows. The cell's columns take XMNREF and XMSELD as drawn; the studied columns take "
+        f"them at W {AB_STUDIED['reference'][0]:g} um and L {AB_STUDIED['reference'][1]:g} um with XMSELD "
+        f"{AB_STUDIED['pedestal'] + 1:g} units and a pedestal of {AB_STUDIED['pedestal']:g} reference current into "
+        "ABS, a change studied and not kept. The last columns give the change of the selector's current, and so "
+        f"of the output pair's, for {AB_OFFSET * 1e3:g} mV of class-AB amplifier offset: r_AB halved by the "
+        "pedestal halves the loop gain that holds the quiescent current.",
+        "",
+        "| corner | mode | pass load | state | crossover, cell | margin | crossover, studied | margin "
+        f"| current per {AB_OFFSET * 1e3:g} mV offset, cell | studied |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in results["classab"]:
+        lines.append(
+            f"| {NAMES[row['corner']]} | {row['mode'].replace('_', '-')} | {load_name(row['load'])} "
+            f"| {row['state']} | {hertz(row['cell'][1])} | {row['cell'][0]:.1f}° | {hertz(row['studied'][1])} "
+            f"| {row['studied'][0]:.1f}° | {row['error_cell']:.0%} | {row['error_studied']:.0%} |")
+    lines += ["", "Sources of the class-AB entries:", "",
+              f"- {AB_CELL}: sizes of XMCNB, XMON, XMOP, XMSEN1, XMSEN2, XMSEL1, XMSEL2, XMNREF and XMSELD, k = {AB_K}, "
+              f"C_M {AB_C_M * 1e12:g} pF on each gate",
+              f"- {AB_STUDIED_SOURCE}",
+              f"- {AB_I_REF_SOURCE}",
+              "- cells/ramrail_pass.sp: XMSC, the sense copy, 1:50; cells/ramrail_buffer.sp: XMSPX, 1:12 of it",
+              f"- {AB_WIRING_SOURCE}",
+              f"- {AB_LEG_SOURCE}: " + ", ".join(f"{mode.replace('_', '-')} mode at {load_name(load)} "
+                                                 f"{current * 1e6:g} uA" for (mode, load), current in AB_LEG.items())]
+
+    lines += [
+        "",
         f"## Cell figures ({CELL_SET})",
         "",
         "A gate-path delay is the output stage's pole plus the C_f input's pole at that pass current.",
@@ -918,7 +1110,8 @@ def report(tables, results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Fast-loop design of the ramrail regulator on the kit's pass device.")
+    parser = argparse.ArgumentParser(description="Loop design of the ramrail regulator: the fast and slow loops on "
+                                     "the kit's pass device, and the buffer's class-AB loop.")
     parser.add_argument("--sweep", action="store_true", help="rerun the ngspice sweeps of the pass array first")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time")
     args = parser.parse_args(argv)

@@ -269,3 +269,100 @@ def test_boost_doubles_the_slow_loop():
         assert after / before == pytest.approx(2.0, rel=0.1)
     # More slow-loop gain takes phase from the gate loop, so its worst margin falls.
     assert loop_design.worst_margin(fast)["margin"] < loop_design.worst_margin(normal)["margin"]
+
+
+# CLASS-AB LOOP
+def stand_in_tables(gm_id=10.0, ft_mhz=1000.0):
+    """Flat tables at every length the cell uses: gm/ID and fT are the same at every density."""
+    log_density = np.log(np.array([1e-3, 1e3]))
+    table = {length: (log_density, np.full(2, gm_id), np.full(2, ft_mhz)) for length in (0.45, 1.0, 4.0)}
+    return {(kind, "tt"): table for kind in ("nmos", "pmos")}
+
+
+def test_device_point_of_known_table():
+    gm, cgg = loop_design.device_point(stand_in_tables(12.0, 500.0), "nmos", "tt", 10.0, 1.0, 2e-6)
+    assert gm == pytest.approx(24e-6, rel=1e-9)
+    assert cgg == pytest.approx(24e-6 / (2 * math.pi * 500e6), rel=1e-9)
+
+
+def test_device_point_outside_the_table_fails():
+    with pytest.raises(loop_design.TableError):
+        loop_design.device_point(stand_in_tables(), "nmos", "tt", 10.0, 1.0, 1e-1)
+    with pytest.raises(loop_design.TableError):
+        loop_design.device_point(stand_in_tables(), "nmos", "tt", 10.0, 2.5, 1e-6)
+
+
+def test_committed_device_tables_load():
+    tables = {(kind, "tt"): loop_design.device_table(kind, "tt") for kind in ("nmos", "pmos")}
+    gm, cgg = loop_design.device_point(tables, "nmos", "tt", 10.0, 1.0, 10e-6)
+    # The table gives gm/ID 11.8 at 1 uA/um and L 1 um at tt.
+    assert gm / 10e-6 == pytest.approx(11.8, rel=0.05)
+    assert 1e-15 < cgg < 1e-13
+
+
+def test_missing_device_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop_design, "TABLES", tmp_path)
+    with pytest.raises(loop_design.TableError):
+        loop_design.device_table("nmos", "tt")
+
+
+def test_garbled_device_table_fails(tmp_path, monkeypatch):
+    lines = (TABLES / "hv_nmos_tt.csv").read_text().splitlines()
+    fields = lines[5].split(",")
+    fields[2] = "x" + fields[2]
+    lines[5] = ",".join(fields)
+    (tmp_path / "hv_nmos_tt.csv").write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(loop_design, "TABLES", tmp_path)
+    with pytest.raises(loop_design.TableError):
+        loop_design.device_table("nmos", "tt")
+
+
+def test_pedestal_divides_the_low_frequency_gain():
+    # With gm/ID flat, XMSELD at 1 + p units carries 1 + p times the current at the same density,
+    # so r_AB and the loop gain below every pole fall by 1 + p.
+    tables = stand_in_tables()
+    omega = np.array([1e3])
+    for state in loop_design.AB_STATES:
+        plain = loop_design.classab_gain(tables, "tt", "fast", 1e-2, state, 0.0, omega)
+        for pedestal, ratio in ((1.0, 2.0), (3.0, 4.0)):
+            gain = loop_design.classab_gain(tables, "tt", "fast", 1e-2, state, pedestal, omega)
+            assert abs(plain[0] / gain[0]) == pytest.approx(ratio, rel=1e-6)
+
+
+def test_driven_state_takes_one_path_and_rest_a_quarter_of_both():
+    # With fT out of reach every C_gg vanishes, so each gate holds C_M and its wiring alone, and
+    # with gm/ID flat the sensing gm doubles at rest, where the sensing devices carry twice the current.
+    tables = stand_in_tables(10.0, 1e12)
+    omega = np.array([1e3])
+    gains = {state: loop_design.classab_gain(tables, "tt", "fast", 0.0, state, 0.0, omega)[0]
+             for state in loop_design.AB_STATES}
+    for gain in gains.values():
+        assert np.angle(gain, deg=True) == pytest.approx(-90, abs=0.01)
+    assert abs(gains["quiescent"]) == pytest.approx((abs(gains["pmos driven"]) + abs(gains["nmos driven"])) / 2, rel=1e-6)
+    # Driving the PMOS leaves the NMOS path, whose gate GN has less wiring than GP.
+    c_gn = loop_design.AB_C_M + loop_design.AB_WIRING["gn"]
+    c_gp = loop_design.AB_C_M + loop_design.AB_WIRING["gp"]
+    assert abs(gains["pmos driven"]) / abs(gains["nmos driven"]) == pytest.approx(c_gp / c_gn, rel=1e-6)
+
+
+def test_nmos_path_has_more_poles_in_either_order():
+    tables = stand_in_tables()
+    rows = {state: loop_design.phase_margin(loop_design.OMEGA, loop_design.classab_gain(
+        tables, "tt", "fast", 1e-2, state, 1.0), 1) for state in ("pmos driven", "nmos driven")}
+    # Driving the PMOS leaves the NMOS path with its three poles in the loop.
+    assert rows["pmos driven"][0] < rows["nmos driven"][0]
+    assert loop_design.worst_margin([{"margin": rows["pmos driven"][0]}, {"margin": rows["nmos driven"][0]}])["margin"] == rows["pmos driven"][0]
+    assert loop_design.worst_margin([{"margin": rows["nmos driven"][0]}, {"margin": rows["pmos driven"][0]}])["margin"] == rows["pmos driven"][0]
+
+
+def test_unknown_class_ab_state_fails():
+    with pytest.raises(ValueError):
+        loop_design.classab_gain(stand_in_tables(), "tt", "fast", 0.0, "both driven", 0.0)
+
+
+def test_offset_error_doubles_with_one_pedestal():
+    # gm/ID 10 at every density: 10 mV moves the selector's current by 10%, and by 20% once XMSELD
+    # carries the pedestal of one reference current besides it.
+    tables = stand_in_tables(10.0)
+    assert loop_design.classab_offset_error(tables, "tt", "fast", 0.0, 0.0) == pytest.approx(0.10, rel=1e-9)
+    assert loop_design.classab_offset_error(tables, "tt", "fast", 0.0, 1.0, (2.0, 1.0)) == pytest.approx(0.20, rel=1e-9)

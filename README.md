@@ -48,7 +48,7 @@ The figures in the tables and paragraphs of this section come from one `signoff 
 | iq_fast, iq_lp, tt | ≤ 160 uA, ≤ 40 uA | 75.3 uA, 32.5 uA | | iq |
 | phase_margin, 24 cases, worse of the gate and VA probes | ≥ 45 deg | 33.7 deg worst (fast, low-power mode, 1 mA, no SRAM); 20 of 24 cases 47.3 to 74.4 deg, four below 45 deg (not met) | 41.7 to 58.8 deg | stability |
 | buffer_phase_margin | ≥ 45 deg | 56.0 to 66.6 deg (also on the buffer alone) | | buffer_loop |
-| classab_phase_margin | ≥ 45 deg | 52.2 to 72.8 deg | | classab_loop |
+| classab_phase_margin | ≥ 45 deg | 52.2 to 72.8 deg | 37.5 to 66.3 deg, crossing at 6.0 to 28 MHz | classab_loop |
 | classab_bias, classab_minimum | 0.6 to 1.6, ≥ 0.25 | 1.12 to 1.34, 0.40 to 0.51 | | classab |
 | mode_ratio, bias_startup | 3.6 to 4.4, ≤ 5 us | 3.94, 1.76 us | | bias |
 | startup, EN to 2 % of the settled value: no load with 0 and 100 pF, 1 mA with 0 and 100 pF, VDDD late, EN cycle, MODE change | ≤ 20 us | 0.35 to 10.84 us over the cases (slowest: slow, low-power mode, 1 mA with 100 pF) | | startup |
@@ -72,6 +72,8 @@ The project's own rows in signoff/ramrail.toml hold the plan's checks that the s
 | gate_gain_10ma, ground_current_10ma (stretch) | none | 2.15 to 2.21, 1.14 to 1.25 mA | gatepath |
 
 Start-up: the start-up bench takes the final value over the last 5 us of a run that ends 60 us after each event, and every case settles within 10.84 us at tt, slow and fast and within 11.7 us at the slow-hot crossing, where a `signoff sim` of the bench on the cells of commit a3132d0, before the OTA's start-up boost, took 20.3 to 20.4 us. At start-up in low-power mode with a load and no SRAM capacitance, VOUT overshoots towards VIN before it settles: by 0.52 to 0.54 V at 1 mA at tt, slow and the slow-hot crossing and 0.22 V at the fast corner (the same CI run).
+
+The class-AB loop: the loop-design script's class-AB section (sizing/tables/loop_design.md, a model on the sizing tables) gives its crossover at tt at 7.9 to 25.5 MHz at no load and 43.7 to 204 MHz at the mode's full load, where a `signoff sim` of the class-AB loop bench at tt on the present cells reads 6.6 to 24.4 MHz and 39.3 to 166 MHz. The model's margins, 37.5 to 66.3 deg at no load and -11.7 to 34.3 deg at full load over the three corners, read low against the bench, since it takes every gate capacitance whole and each pole of the selector apart. It puts the worst pole at ABS, the selector's diode, whose gate is as long as the mesh reference's (doc/notes, "Class-AB loop margin at full load").
 
 The slow loop crosses at 21 to 33 kHz with 75 to 84 deg of margin at the VA probe in every case of the stability bench, against 25 to 29 kHz from the loop-design script, and its time constant at 1 mA is at most 6.1 us, so the search waits SETTLE = 35 cycles of the 1 MHz clock and the trim range bench holds each code for 35 us. FB, the rppd tap that feeds the OTA, takes 225 to 287 ns to half of a VOUT edge and 616 to 756 ns to 90 % (divider_lag, a schematic block in the same run). The summing circuit's offset is the common cause of the open rows other than droop and phase_margin: with VG at VIN the input tails run at their 0.1 uA floor and cannot pull VG down against it, and at 10 mA the mismatch of the sense copy's chain exceeds the clamped tail (doc/notes, "Summing circuit offset against the input tails").
 

@@ -85,6 +85,58 @@ With gm_OTA times 2 (cells/ramrail_ota.sp: XBT, a second tail equal to XMT, on u
 | C_f input pole, divider lag, gate delay follows the load, K_I follows the sense copy | 196 | 52.0° | slow-hot, no load, 150 pF, gate | cell sizes, OTA bench, gate path from plan targets |
 | C_f input pole, divider lag, gate delay follows the load, K_I follows the sense copy, slow loop | 196 | 46.4° | slow-hot, no load, 150 pF, gate | cell sizes, OTA bench, gate path from plan targets |
 
+## Class-AB control loop
+
+The folded mesh's class-AB loop (de Langen and Huijsing, Sections II and III): the class-AB amplifier's g_AB, half of XMCNB's g_m, charges GP and GN, each held by its Miller capacitor to the still gate, its output device's and its sensing device's C_gg and its wiring, and the minimum selector's current returns through r_AB = 1/g_m of XMSELD. With one output device driven hard the other's sensing path acts alone; at rest each has a quarter. The NMOS path passes the poles of the SENSE mirror, the SELM cascode and ABS, the PMOS path that of ABS alone, each a device's g_m over the C_gg on its node. Device figures come from the sizing tables (sizing/gmid.py) at each device's current: the selector at I_REF plus a twelfth of the sense copy, and one mesh leg at the current of the leg entry below. Every C_gg is taken whole and each pole apart, so the margins read low against the bench; the crossovers are the model's main result. The driven rows drive one output device hard; the class-AB loop bench's 0.3 mA drive does so at no load and in low-power mode at 1 mA, but at 10 mA in fast mode, where each output device carries about 0.17 mA at rest, it leaves both paths acting, between this table's quiescent and driven rows. The cell's columns take XMNREF and XMSELD as drawn; the studied columns take them at W 2 um and L 1 um with XMSELD 2 units and a pedestal of 1 reference current into ABS, a change studied and not kept. The last columns give the change of the selector's current, and so of the output pair's, for 10 mV of class-AB amplifier offset: r_AB halved by the pedestal halves the loop gain that holds the quiescent current.
+
+| corner | mode | pass load | state | crossover, cell | margin | crossover, studied | margin | current per 10 mV offset, cell | studied |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | fast | no load | quiescent | 20 MHz | 55.7° | 10.8 MHz | 84.3° | 9% | 20% |
+| tt | fast | no load | pmos driven | 25.5 MHz | 39.8° | 15 MHz | 77.2° | 9% | 20% |
+| tt | fast | no load | nmos driven | 20.4 MHz | 59.3° | 11.1 MHz | 86.5° | 9% | 20% |
+| tt | fast | 10 mA | quiescent | 165 MHz | 16.1° | 158 MHz | 56.4° | 4% | 9% |
+| tt | fast | 10 mA | pmos driven | 204 MHz | -11.4° | 215 MHz | 24.4° | 4% | 9% |
+| tt | fast | 10 mA | nmos driven | 174 MHz | 26.6° | 172 MHz | 66.0° | 4% | 9% |
+| tt | low-power | no load | quiescent | 8.1 MHz | 58.6° | 4.28 MHz | 84.8° | 15% | 32% |
+| tt | low-power | no load | pmos driven | 9.54 MHz | 44.9° | 5.27 MHz | 78.6° | 15% | 32% |
+| tt | low-power | no load | nmos driven | 7.91 MHz | 63.1° | 4.14 MHz | 87.0° | 15% | 32% |
+| tt | low-power | 1 mA | quiescent | 43.7 MHz | 23.2° | 36.5 MHz | 66.7° | 10% | 22% |
+| tt | low-power | 1 mA | pmos driven | 50.7 MHz | -1.1° | 46.5 MHz | 43.2° | 10% | 22% |
+| tt | low-power | 1 mA | nmos driven | 44.7 MHz | 32.5° | 37.6 MHz | 74.6° | 10% | 22% |
+| slow | fast | no load | quiescent | 21.9 MHz | 54.1° | 12 MHz | 83.9° | 10% | 21% |
+| slow | fast | no load | pmos driven | 28.1 MHz | 37.5° | 16.8 MHz | 76.2° | 10% | 21% |
+| slow | fast | no load | nmos driven | 22.3 MHz | 57.9° | 12.3 MHz | 86.2° | 10% | 21% |
+| slow | fast | 10 mA | quiescent | 172 MHz | 16.0° | 164 MHz | 56.4° | 5% | 10% |
+| slow | fast | 10 mA | pmos driven | 213 MHz | -11.7° | 225 MHz | 24.2° | 5% | 10% |
+| slow | fast | 10 mA | nmos driven | 182 MHz | 26.7° | 178 MHz | 66.1° | 5% | 10% |
+| slow | low-power | no load | quiescent | 9.03 MHz | 56.8° | 4.82 MHz | 84.4° | 16% | 33% |
+| slow | low-power | no load | pmos driven | 10.7 MHz | 42.4° | 6.03 MHz | 77.8° | 16% | 33% |
+| slow | low-power | no load | nmos driven | 8.86 MHz | 61.4° | 4.69 MHz | 86.7° | 16% | 33% |
+| slow | low-power | 1 mA | quiescent | 46.6 MHz | 22.1° | 39.4 MHz | 65.7° | 10% | 22% |
+| slow | low-power | 1 mA | pmos driven | 54.5 MHz | -2.5° | 50.7 MHz | 41.2° | 10% | 22% |
+| slow | low-power | 1 mA | nmos driven | 47.8 MHz | 31.7° | 40.8 MHz | 73.8° | 10% | 22% |
+| fast | fast | no load | quiescent | 15.8 MHz | 58.9° | 8.44 MHz | 85.0° | 8% | 18% |
+| fast | fast | no load | pmos driven | 19.9 MHz | 44.5° | 11.3 MHz | 78.9° | 8% | 18% |
+| fast | fast | no load | nmos driven | 16.1 MHz | 62.0° | 8.6 MHz | 86.9° | 8% | 18% |
+| fast | fast | 10 mA | quiescent | 144 MHz | 16.6° | 140 MHz | 56.5° | 4% | 8% |
+| fast | fast | 10 mA | pmos driven | 176 MHz | -9.9° | 187 MHz | 25.6° | 4% | 8% |
+| fast | fast | 10 mA | nmos driven | 153 MHz | 26.3° | 153 MHz | 65.3° | 4% | 8% |
+| fast | low-power | no load | quiescent | 6.2 MHz | 62.1° | 3.22 MHz | 85.4° | 13% | 28% |
+| fast | low-power | no load | pmos driven | 7.18 MHz | 49.7° | 3.86 MHz | 79.9° | 13% | 28% |
+| fast | low-power | no load | nmos driven | 5.99 MHz | 66.3° | 3.09 MHz | 87.3° | 13% | 28% |
+| fast | low-power | 1 mA | quiescent | 36.6 MHz | 25.5° | 29.6 MHz | 68.8° | 9% | 19% |
+| fast | low-power | 1 mA | pmos driven | 41.8 MHz | 2.2° | 36.9 MHz | 47.3° | 9% | 19% |
+| fast | low-power | 1 mA | nmos driven | 37.3 MHz | 34.3° | 30.3 MHz | 76.0° | 9% | 19% |
+
+Sources of the class-AB entries:
+
+- cells/ramrail_buffer.sp: sizes of XMCNB, XMON, XMOP, XMSEN1, XMSEN2, XMSEL1, XMSEL2, XMNREF and XMSELD, k = 4, C_M 0.4 pF on each gate
+- doc/notes, "Class-AB loop margin at full load", third attempt: XMNREF and XMSELD at W 2 um, L 1 um, and a pedestal of one reference current into ABS
+- cells/ramrail_bias.sp: I_REF, 3 uA in fast mode, a quarter in low-power mode
+- cells/ramrail_pass.sp: XMSC, the sense copy, 1:50; cells/ramrail_buffer.sp: XMSPX, 1:12 of it
+- Magic's extraction of the buffer's layout (make extracted), wiring capacitance summed on GN, GP, SENSE, SELM and ABS with ABG
+- classab_loop bench at tt on the buffer's schematic, operating point of XMCNB at rest: fast mode at no load 3.2 uA, fast mode at 10 mA 99 uA, low-power mode at no load 1.4 uA, low-power mode at 1 mA 14 uA
+
 ## Cell figures (cell sizes, OTA bench, gate path from plan targets)
 
 A gate-path delay is the output stage's pole plus the C_f input's pole at that pass current.
