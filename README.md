@@ -33,7 +33,7 @@ The script takes the plan's 6, 2.5 and 0.7 ns of gate-path delay at 0.1, 1 and 1
 
 ## Results
 
-The figures in the tables and paragraphs of this section come from one `signoff run` of each configuration in signoff/, in the clean-clone CI run of commit 6c918e9 named at the end of this section, over every corner and mismatch sample of the row unless the row names fewer, on the cells beside this README; the droop and load regulation benches have since taken rshunt, and their figures, marked "signoff sim", come from a `signoff sim` of both at the three corners. signoff/pending gives the figure of every unmet row. The OTA and the class-AB buffer are simulated from their extracted layouts (Magic's wiring capacitance, each device's fingers joined again) and the other blocks from their schematics (the kit's models, junction areas and estimated wire loads), so every figure of the regulator's table is one of that mix, marked "extracted OTA and buffer". signoff's own table calls these figures "on the schematic". The block rows ota_offset and buffer_phase_margin are also run on each block alone. The loop-design script's prediction is given beside the rows it predicts.
+The figures in the tables and paragraphs of this section come from one `signoff run` of each configuration in signoff/, in the clean-clone CI run of commit 134d536 named at the end of this section, over every corner and mismatch sample of the row unless the row names fewer, on the cells beside this README. signoff/pending gives the figure of every unmet row. The OTA and the class-AB buffer are simulated from their extracted layouts (Magic's wiring capacitance, each device's fingers joined again) and the other blocks from their schematics (the kit's models, junction areas and estimated wire loads), so every figure of the regulator's table is one of that mix, marked "extracted OTA and buffer". signoff's own table calls these figures "on the schematic". The block rows ota_offset and buffer_phase_margin are also run on each block alone. The loop-design script's prediction is given beside the rows it predicts.
 
 | row | limit | figure (extracted OTA and buffer) | loop-design prediction (model) | bench |
 |---|---|---|---|---|
@@ -43,8 +43,8 @@ The figures in the tables and paragraphs of this section come from one `signoff 
 | trim_span | ≥ 76 mV | 77.54 to 77.59 mV | | trimrange |
 | trim_step_max, trim_step_min | 2.25 to 2.75 mV | 2.345 to 2.664 mV | | trimrange |
 | comparator_offset, sigma of 30 samples, tt | ≤ 1.5 mV | 1.10 mV | | comparator |
-| droop, 0.1 to 10 mA in 100 ns, fast mode | ≤ 150 mV | 405 (fast), 467 (tt), 590 mV (slow), signoff sim (not met) | 163 to 187 mV | droop |
-| load_regulation, 0 to 10 mA, fast mode | ≤ 8 mV | 0.018 (tt), 0.086 (fast), 0.279 mV (slow), signoff sim | | loadreg |
+| droop, 0.1 to 10 mA in 100 ns, fast mode | ≤ 150 mV | 405 (fast), 467 (tt), 590 mV (slow) (not met) | 163 to 187 mV | droop |
+| load_regulation, 0 to 10 mA, fast mode | ≤ 8 mV | 0.018 (tt), 0.086 (fast), 0.279 mV (slow) | | loadreg |
 | iq_fast, iq_lp, tt | ≤ 160 uA, ≤ 40 uA | 75.3 uA, 32.5 uA | | iq |
 | phase_margin, 24 cases, worse of the gate and VA probes | ≥ 45 deg | 33.7 deg worst (fast, low-power mode, 1 mA, no SRAM); 20 of 24 cases 47.3 to 74.4 deg, four below 45 deg (not met) | 41.7 to 58.8 deg | stability |
 | buffer_phase_margin | ≥ 45 deg | 56.0 to 66.6 deg (also on the buffer alone) | | buffer_loop |
@@ -73,7 +73,7 @@ The project's own rows in signoff/ramrail.toml hold the plan's checks that the s
 
 Start-up: the start-up bench takes the final value over the last 5 us of a run that ends 60 us after each event, and every case settles within 10.84 us at tt, slow and fast and within 11.7 us at the slow-hot crossing, where a `signoff sim` of the bench on the cells of commit a3132d0, before the OTA's start-up boost, took 20.3 to 20.4 us. At start-up in low-power mode with a load and no SRAM capacitance, VOUT overshoots towards VIN before it settles: by 0.52 to 0.54 V at 1 mA at tt, slow and the slow-hot crossing and 0.22 V at the fast corner (the same CI run).
 
-The class-AB loop: the loop-design script's class-AB section (sizing/tables/loop_design.md, a model on the sizing tables) gives its crossover at tt at 7.9 to 25.5 MHz at no load and 43.7 to 204 MHz at the mode's full load, where a `signoff sim` of the class-AB loop bench at tt on the present cells reads 6.6 to 24.4 MHz and 39.3 to 166 MHz. The model's margins, 37.5 to 66.3 deg at no load and -11.7 to 34.3 deg at full load over the three corners, read low against the bench, since it takes every gate capacitance whole and each pole of the selector apart. It puts the worst pole at ABS, the selector's diode, whose gate is as long as the mesh reference's (doc/notes, "Class-AB loop margin at full load").
+The class-AB loop: the loop-design script's class-AB section (sizing/tables/loop_design.md, a model on the sizing tables) gives its crossover at 6.0 to 28.1 MHz at no load and 36.6 to 213 MHz at the mode's full load over the three corners, where the class-AB loop bench reads 5.7 to 24.4 MHz and 36.6 to 166 MHz in the CI run of commit 134d536. The model's margins, 37.5 to 66.3 deg at no load and -11.7 to 34.3 deg at full load, read low against the bench, since it takes every gate capacitance whole and each pole of the selector apart. It puts the worst pole at ABS, the selector's diode, whose gate is as long as the mesh reference's (doc/notes, "Class-AB loop margin at full load").
 
 The slow loop crosses at 21 to 33 kHz with 75 to 84 deg of margin at the VA probe in every case of the stability bench, against 25 to 29 kHz from the loop-design script, and its time constant at 1 mA is at most 6.1 us, so the search waits SETTLE = 35 cycles of the 1 MHz clock and the trim range bench holds each code for 35 us. FB, the rppd tap that feeds the OTA, takes 225 to 287 ns to half of a VOUT edge and 616 to 756 ns to 90 % (divider_lag, a schematic block in the same run). The summing circuit's offset is the common cause of the open rows other than droop and phase_margin: with VG at VIN the input tails run at their 0.1 uA floor and cannot pull VG down against it, and at 10 mA the mismatch of the sense copy's chain exceeds the clamped tail (doc/notes, "Summing circuit offset against the input tails").
 
@@ -81,7 +81,7 @@ Untrimmed error. Over the 19 trim runs (the nominal run at tt and 18 mismatch sa
 
 In the CI run signoff noted seven benches whose operating point converged only by ngspice's transient fallback: droop, load regulation, iq, stability, noise, release and slowloop (doc/notes, "Operating point of the closed loops"). Each fails unless its state is settled: stability and noise check VOUT, FB, VA, VG and every bias branch after their 40 us operating-point transient, and the transient benches check from their own waveform that VOUT is settled before and after the event they measure. The stability bench's known-answer tests break each condition of its check alone on a stand-in, and a run on the regulator with the transient cut to 2 us printed the state vout=1.668 va=0.600 vg=1.505 and "Error: the operating point is not the settled, regulating state" (signoff sim at tt, fast mode, no load, on the schematic before the layouts).
 
-signoff/pending lists every row that is not met, with its figure and reason, and every part not built yet; CI prints it. The crossings of the corners (slow and hot, fast and cold at 1.75 V, passives against transistors) are in doc/crossings.md, run by `make crossings` outside CI on the cells of a453b38. There is no datasheet yet (signoff/pending). The figures above are those of a `bash .ci/run` on a clean clone of commit 6c918e9 with an empty HOME, on this machine's 8 cores, in 87 minutes 36 seconds of wall time and 677 core-minutes (user and system time of the run), over the 30-minute aim of CI; the tests took 4 minutes 16 seconds. It ended with exit 1: SIGNOFF PASS for the OTA and the buffer with both planted faults caught, and SIGNOFF FAIL for the regulator, because the load regulation bench, and the droop bench, whose row is open, stopped at the slow corner with "timestep too small" at VIN while VIN rose. Both benches now add 1 Tohm from every node to ground (rshunt), as the start-up and stability benches do, and a `signoff sim` of both at tt, slow and fast ran through (doc/notes, "Timestep too small at the supply node"). No clean-clone CI run of the committed state has finished: one of commit bb76735 was started and stopped unfinished, after its load regulation and droop benches had run through at all three corners with the figures above and its 16 finished stability cases had read this run's figures to the last digit.
+signoff/pending lists every row that is not met, with its figure and reason, and every part not built yet; CI prints it. The crossings of the corners (slow and hot, fast and cold at 1.75 V, passives against transistors) are in doc/crossings.md, run by `make crossings` outside CI on the cells of a453b38. There is no datasheet yet (signoff/pending). The figures above are those of a `bash .ci/run` on a clean clone of commit 134d536 with an empty HOME, on this machine's 8 cores, in 58 minutes 34 seconds of wall time and 454 core-minutes (user and system time of the run), over the 30-minute aim of CI; the tests took 4 minutes 11 seconds. It ended with exit 0: SIGNOFF OPEN for the regulator, whose every failure is on the pending list, and SIGNOFF PASS for the OTA and the buffer, with both planted faults caught. The droop and load regulation benches add 1 Tohm from every node to ground (rshunt), as the start-up and stability benches do, since without it their slow-corner runs stopped with "timestep too small" at VIN while VIN rose (doc/notes, "Timestep too small at the supply node").
 
 ![VOUT and step size against the trim code](doc/plots/trimrange.png)
 
