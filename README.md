@@ -73,13 +73,13 @@ The project's own rows in signoff/ramrail.toml hold the plan's checks that the s
 
 Start-up: the start-up bench takes the final value over the last 5 us of a run that ends 60 us after each event, and every case settles within 10.84 us at tt, slow and fast and within 11.7 us at the slow-hot crossing, where a `signoff sim` of the bench on the cells of commit a3132d0, before the OTA's start-up boost, took 20.3 to 20.4 us. At start-up in low-power mode with a load and no SRAM capacitance, VOUT overshoots towards VIN before it settles: by 0.52 to 0.54 V at 1 mA at tt, slow and the slow-hot crossing and 0.22 V at the fast corner (the same CI run).
 
-The class-AB loop: the loop-design script's class-AB section (sizing/tables/loop_design.md, a model on the sizing tables) gives its crossover at 6.0 to 28.1 MHz at no load and 36.6 to 213 MHz at the mode's full load over the three corners, where the class-AB loop bench reads 5.7 to 24.4 MHz and 36.6 to 166 MHz in the CI run of commit 134d536. The model's margins, 37.5 to 66.3 deg at no load and -11.7 to 34.3 deg at full load, read low against the bench, since it takes every gate capacitance whole and each pole of the selector apart. It puts the worst pole at ABS, the selector's diode, whose gate is as long as the mesh reference's (doc/notes, "Class-AB loop margin at full load").
+The class-AB loop: the loop-design script's class-AB section (sizing/tables/loop_design.md, a model on the sizing tables) gives its crossover at 6.0 to 28.1 MHz at no load and 36.6 to 213 MHz at the mode's full load over the three corners, where the class-AB loop bench, on the extracted buffer, reads 5.7 to 24.4 MHz and 36.6 to 166 MHz in the CI run of commit 134d536. The model's margins, 37.5 to 66.3 deg at no load and -11.7 to 34.3 deg at full load, read low against the bench, since it takes every gate capacitance whole and each pole of the selector apart. It puts the worst pole at ABS, the selector's diode, whose gate is as long as the mesh reference's (doc/notes, "Class-AB loop margin at full load").
 
 The slow loop crosses at 21 to 33 kHz with 75 to 84 deg of margin at the VA probe in every case of the stability bench, against 25 to 29 kHz from the loop-design script, and its time constant at 1 mA is at most 6.1 us, so the search waits SETTLE = 35 cycles of the 1 MHz clock and the trim range bench holds each code for 35 us. FB, the rppd tap that feeds the OTA, takes 225 to 287 ns to half of a VOUT edge and 616 to 756 ns to 90 % (divider_lag, a schematic block in the same run). The summing circuit's offset is the common cause of the open rows other than droop and phase_margin: with VG at VIN the input tails run at their 0.1 uA floor and cannot pull VG down against it, and at 10 mA the mismatch of the sense copy's chain exceeds the clamped tail (doc/notes, "Summing circuit offset against the input tails").
 
 Untrimmed error. Over the 19 trim runs (the nominal run at tt and 18 mismatch samples at the three corners), VOUT before trim has a standard deviation of 3.6 mV about a mean 2.1 mV above 1.200 V and stays within 7.5 mV of that mean. The extracted OTA's offset sigma is 1.41 mV at FB (2.8 mV at VOUT) from 30 samples of the ota bench at tt, and earlier runs of that bench on the schematic that split it gave 0.65 mV from its pair and 1.42 mV from its mirror. The buffer's input offset is absorbed by VA and does not reach VOUT. The divider's mismatch and the comparator's offset (1.10 mV sigma) move the trimmed error only. The six samples that the trim bench draws for the whole regulator are too few for a sigma of their own, so the split is given from the block benches.
 
-In the CI run signoff noted seven benches whose operating point converged only by ngspice's transient fallback: droop, load regulation, iq, stability, noise, release and slowloop (doc/notes, "Operating point of the closed loops"). Each fails unless its state is settled: stability and noise check VOUT, FB, VA, VG and every bias branch after their 40 us operating-point transient, and the transient benches check from their own waveform that VOUT is settled before and after the event they measure. The stability bench's known-answer tests break each condition of its check alone on a stand-in, and a run on the regulator with the transient cut to 2 us printed the state vout=1.668 va=0.600 vg=1.505 and "Error: the operating point is not the settled, regulating state" (signoff sim at tt, fast mode, no load, on the schematic before the layouts).
+In the CI run signoff noted five of the regulator's benches whose operating point converged only by ngspice's transient fallback, iq, stability, noise, release and slowloop, and in the OTA's own run its ota bench (doc/notes, "Operating point of the closed loops"); the droop and load regulation benches, noted in earlier runs, take the same measures. Each of the five fails unless its state is settled: stability and noise check VOUT, FB, VA, VG and every bias branch after their 40 us operating-point transient, and the transient benches check from their own waveform that VOUT is settled before and after the event they measure. In the ota bench the fallback came in 4 of the 30 samples at tt, at the start of the power-up transients that time the hold's release (2 samples) and its timeout (4 samples), whose figures no row and no document of this run uses, and the release transient fails unless its supply current has settled; the row ota_offset comes from the bench's first operating point, which gmin stepping found in every sample. The stability bench's known-answer tests break each condition of its check alone on a stand-in, and a run on the regulator with the transient cut to 2 us printed the state vout=1.668 va=0.600 vg=1.505 and "Error: the operating point is not the settled, regulating state" (signoff sim at tt, fast mode, no load, on the schematic before the layouts).
 
 signoff/pending lists every row that is not met, with its figure and reason, and every part not built yet; CI prints it. The crossings of the corners (slow and hot, fast and cold at 1.75 V, passives against transistors) are in doc/crossings.md, run by `make crossings` outside CI on the cells of a453b38. There is no datasheet yet (signoff/pending). The figures above are those of a `bash .ci/run` on a clean clone of commit 134d536 with an empty HOME, on this machine's 8 cores, in 58 minutes 34 seconds of wall time and 454 core-minutes (user and system time of the run), over the 30-minute aim of CI; the tests took 4 minutes 11 seconds. It ended with exit 0: SIGNOFF OPEN for the regulator, whose every failure is on the pending list, and SIGNOFF PASS for the OTA and the buffer, with both planted faults caught. The droop and load regulation benches add 1 Tohm from every node to ground (rshunt), as the start-up and stability benches do, since without it their slow-corner runs stopped with "timestep too small" at VIN while VIN rose (doc/notes, "Timestep too small at the supply node").
 

@@ -18,7 +18,7 @@ Development runs of the bench at tt on the extracted buffer, full load, with a c
    - XMNREF and XMSELD at W 2 um and L 1 um, the same W/L with a sixteenth of the gate: 26.3, 30.4 and 47.4 deg; the first three stability cases read 45.4, 56.1 and 49.8 deg.
    - A pedestal of a quarter of the copy into both NREF and ABS, diodes at W 4 um and L 1 um: 62.7, 66.9 and 76.4 deg, but 27.7 deg in the stability case in low-power mode at 1 mA with 100 pF, since the copy's current then moves NREF, and with it XMCNL's gate in the summing circuit, four times as much.
    - A pedestal into ABS alone of three times NREF's current, from copies of XMNREF's two sources (I_REF and a twelfth of the copy), with XMSELD four units of XMNREF at L 4 um, so that V_ABS = V_NREF still sets the selector's current: 57.4, 64.3 and 73.3 deg (57.0, 62.0 and 72.2 deg at the fast corner). But the class-AB loop then crossed at 65 MHz in fast mode at 10 mA, below the regulator's loop, which crosses near 120 MHz there, and the stability cases fell to 44.4 deg (fast mode, 10 mA, no SRAM) and 42.3 deg (low-power mode, 1 mA, no SRAM). With one reference current of pedestal and XMSELD two units at L 4 um, 34.7 deg.
-   - The diodes at W 2 um and L 1 um with a pedestal of one reference current into ABS, XMSELD two units: 52.8, 54.1 and 68.9 deg on the schematic, and the four stability cases within 1 deg of the unchanged figures. Drawn into the buffer's layout (12,567 um², DRC, LVS and the buffer's own sign-off passed), a `signoff sim` of the class-AB loop, class-AB and buffer loop benches at tt, slow and fast and of the stability bench at tt read: the full-load row 53.6 to 77.9 deg in 15 of 18 runs, the slow corner in fast mode among them (59.8 to 74.0 deg, where the unchanged buffer finds no operating point), the no-load row 82.6 to 88.7 deg, buffer_phase_margin 58.1 to 65.1 deg, and the regulator's stability cases at tt 44.7 to 71.4 deg, among them 44.7 deg in low-power mode at 1 mA and 51.3 deg in fast mode at 10 mA with no SRAM, where the unchanged layout read 40.4 and 47.3 deg in the CI run of 6c918e9. But classab_bias read 1.30 to 1.74 against its limit of 1.6 and classab_minimum fell to 0.30 at the fast corner in low-power mode, and at the slow corner in low-power mode the class-AB bench and the three full-load runs found no operating point. The class-AB amplifier's systematic offset, from its drains at GP and GN, moves the selector's current by (1 + pedestal) times gm/ID of XMSELD times that offset: halving r_AB halves the loop gain that holds the quiescent current, and the loop-design script gives 18 to 33% at no load for 10 mV against 8 to 16% for the drawn cell. Not kept.
+   - The diodes at W 2 um and L 1 um with a pedestal of one reference current into ABS, XMSELD two units: 52.8, 54.1 and 68.9 deg on the schematic, and the four stability cases within 1 deg of the unchanged figures. Drawn into the buffer's layout (12,567 um², DRC, LVS and the buffer's own sign-off passed; the layout script first stopped with "cyclic stubs", since the shorter diodes moved the units to their right into columns where stubs from the rows above and below met, and spaces after XMNREF and XMSELD put them back), a `signoff sim` of the class-AB loop, class-AB and buffer loop benches at tt, slow and fast and of the stability bench at tt read: the full-load row 53.6 to 77.9 deg in 15 of 18 runs, the slow corner in fast mode among them (59.8 to 74.0 deg, where the unchanged buffer finds no operating point), the no-load row 82.6 to 88.7 deg, buffer_phase_margin 58.1 to 65.1 deg, and the regulator's stability cases at tt 44.7 to 71.4 deg, among them 44.7 deg in low-power mode at 1 mA and 51.3 deg in fast mode at 10 mA with no SRAM, where the unchanged layout read 40.4 and 47.3 deg in the CI run of 6c918e9. But classab_bias read 1.30 to 1.74 against its limit of 1.6 and classab_minimum fell to 0.30 at the fast corner in low-power mode, and at the slow corner in low-power mode the class-AB bench and the three full-load runs found no operating point. The class-AB amplifier's systematic offset, from its drains at GP and GN, moves the selector's current by (1 + pedestal) times gm/ID of XMSELD times that offset: halving r_AB halves the loop gain that holds the quiescent current, and the loop-design script gives 18 to 33% at no load for 10 mV against 8 to 16% for the drawn cell. Not kept.
    - A lead for a fourth attempt lowers r_AB at high frequency only, so that the loop gain at DC, and with it the quiescent current, stays: a series resistor and capacitor from ABS to VSS with the diodes at W 2 um and L 1 um. With ideal parts, 15 kohm and 3 pF gave 67.0, 51.5 deg (the first two cases) and 54.5 deg at no load in low-power mode with the PMOS driven, where 7 kohm and 5 pF left 42.4 deg, since the no-load crossover, 2 to 3 MHz, falls in the network's phase dip. The stability cases with 15 kohm and 3 pF read 38.1 deg in low-power mode at 1 mA with 100 pF, against 47.5 deg, and 58.2, 52.6 and 46.5 deg in the other three, so the network as tried costs the regulator's loop in low-power mode. A resistor of that value in the kit and a capacitor of 3 pF, about 2,000 um² of MIM, have not been drawn, and the slow corner's operating point with the network is not known.
 
 The bench's way to its state had to change for the full-load search. Each step powered the circuit up from ground in a 40 us seed transient (uic) and found the operating point from the seed's end; with C_D drawn, at tt in low-power mode the seed's first time point did not converge at 1.02 V ("timestep too small" at VIN). Starting the seed with the supply nodes at their values, or with GP at VIN and GN at ground as well, or raising the supplies over 1 us, each moved the failures to other corners and levels, the no-load steps of the locked row among them. The bench now powers up from ground only at its first step and at the step that adds the drive; every other step continues from the step before, with INP moving to the new level in the first microsecond of a seed that starts at that step's operating point. With 0.1 V steps down to full load the slow corner's low-power search then found no operating point at 1.52 V; with 0.05 V steps, the no-load search's, every run of the bench found its state.

@@ -10,4 +10,4 @@ With the OTA's bias taken from ramrail_bias, neither stepping method finds a pat
 The bench seeds every node of both cells with a .nodeset near the running state, written relative to VIN where a node follows it. Every node of the OTA is driven in the released state (the arrival branch is switched off and its nodes are pulled to a rail). Newton's method then converges from the seeds, mostly without stepping, and the operating points agree with those that stepping found within 50 uV. None of the 180 runs of the final cell (30 mismatch samples at tt, slow, fast and both crossings, and the signoff run at tt) fell back to a transient.
 
 ## Status
-Fixed. The seeds name inner nodes of ramrail_bias, so a change of that cell's net names must be followed in benches/ota.sp.
+Fixed for the offset. In the clean-clone CI runs of commits 134d536 and a54ffad, 4 of the 30 samples at tt fell back to the transient operating point at the start of the power-up transients that time the hold's release and its timeout, after the offset's operating point, which gmin stepping found in every sample; no row uses those transients' figures. The seeds name inner nodes of ramrail_bias, so a change of that cell's net names must be followed in benches/ota.sp.
