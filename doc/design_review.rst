@@ -604,6 +604,13 @@ Whether a row is met is reported by the bench named in it, not in this table.
        current's offset error (classab_bias 1.74). Open.
      - classab_phase_margin_full_load (classab_loop.sp)
      - Yes
+   * - 42
+     - Fast mode, no load: the summing mirror's mismatch, with 4 uA top
+       sources, exceeded what the tails' floor steers in three of six samples.
+     - Lost the rail
+     - IB_BUF inverted by mode: top sources 0.5 uA fast, 1 uA low-power.
+     - noload_shift, noload_shift_lp (noload.sp)
+     - Yes
    * - M1
      - The first circuit's start-up bench compared with ``>`` inside a
        ``let``, which ngspice reads as output redirection. Its start-up

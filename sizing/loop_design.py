@@ -93,6 +93,14 @@ BAND_AT_FB = 0.012
 KI_CLAMP_CELL = (2.5e-4, CELL + ": XMTC 2:5 of the copy, clamped by XMTK at 2 uA")
 KI_PROPORTIONAL = (1e-3, CELL + ": XMTX, 1:10 of the copy, one clamp of tail a mA of pass current")
 KI_DEGENERATION = (0.39, CELL + ": XMRP and XMRN, gm R/2 of a pair device at the clamp")
+# The C_f input at no load. Its common-gate device XMCNL carries the summing circuit's top source and the
+# copy's share there, 8.5 copy currents (one from XMSPL and eight from the light-load branch, less the half
+# that XMSNL takes back), in weak inversion, so its pole is g_m / (C_f + C_XL) with g_m = I / (n U_T). This
+# entry sits at the no-load pass current; the gate-path table's 0.1 mA entry would otherwise hold below it.
+CF_TOP = ({"fast": 0.5e-6, "low_power": 1e-6}, CELL + ": XMSL, two IB units, and cells/ramrail_bias.sp: IB_BUF 0.25 uA in fast mode, 0.5 uA in low-power mode")
+CF_COPY_SHARE = 8.5
+CF_XL = (0.3e-12, CELL + ": XL's own capacitance, the drains of XMML, XMSNL and XMIP2 with the source of XMCNL, estimated")
+N_WEAK = 1.35  # weak-inversion slope factor of the sg13_hv NMOS, from the kit's 92 mV/dec at 27 C (design review, row 4)
 
 # CLASS-AB CONTROL LOOP
 # The folded mesh's class-AB loop, after de Langen and Huijsing, Section II (equations 10 to 12) and
@@ -488,6 +496,16 @@ def figures_of(corner):
     return {name: value for name, (value, _) in CELL_FIGURES[corner].items()}
 
 
+def cf_input_no_load(corner, mode="fast", top=None):
+    """Time constant of the C_f input at no load: (C_f + C_XL) n U_T / I of XMCNL."""
+    top = CF_TOP[0][mode] if top is None else top
+    current = top + CF_COPY_SHARE * DIVIDER_CURRENT * AB_COPY
+    if current <= 0:
+        raise ValueError("the C_f input carries no current at no load")
+    thermal = 8.617e-5 * (CORNERS[corner][1] + 273.15)
+    return (figures_of(corner)["c_f"] + CF_XL[0]) * N_WEAK * thermal / current
+
+
 def cell_loop(corner, mode="fast", effects=EFFECTS):
     unknown = set(effects) - set(EFFECTS)
     if unknown:
@@ -496,6 +514,9 @@ def cell_loop(corner, mode="fast", effects=EFFECTS):
     points = figures["gate_fast" if mode == "fast" else "gate_low_power"]
     output = {current: pair[0] for current, pair in points.items()}
     cf_input = {current: pair[1] for current, pair in points.items()}
+    if "gate_vs_load" in effects:
+        output[DIVIDER_CURRENT] = output[min(points)]
+        cf_input[DIVIDER_CURRENT] = cf_input_no_load(corner, mode)
 
     # Without the load dependence the poles stay at their heaviest-load values, as in the ideal study.
     if "gate_vs_load" not in effects:
@@ -1087,11 +1108,14 @@ def report(tables, results):
         "",
         f"## Cell figures ({CELL_SET})",
         "",
-        "A gate-path delay is the output stage's pole plus the C_f input's pole at that pass current.",
+        "A gate-path delay is the output stage's pole plus the C_f input's pole at that pass current. At no load "
+        f"the C_f input's pole comes from its bias, the top source and {CF_COPY_SHARE:g} copy currents in weak "
+        "inversion, and the output stage's is held at its 0.1 mA value.",
         "",
         "| corner | C_f (pF) | C_M (pF) | g_f (uS) | K_I (1/s) | gate path, fast, at 0.1, 1, 10 mA (ns) "
-        "| gate path, low power, at 0.1, 1 mA (ns) | divider lag (ns) | C_A (pF) | gm_OTA (uS) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| gate path, low power, at 0.1, 1 mA (ns) | C_f input at no load, fast, low power (ns) | divider lag (ns) | C_A (pF) "
+        "| gm_OTA (uS) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in CORNERS:
         figures = figures_of(corner)
@@ -1103,9 +1127,10 @@ def report(tables, results):
         lines.append(
             f"| {NAMES[corner]} | {figures['c_f'] * 1e12:g} | {figures['c_m'] * 1e12:g} | {figures['g_f'] * 1e6:g} "
             f"| {scientific(figures['g_f'] * FB_RATIO / figures['c_m'], 2)} | {delays['fast']} | {delays['low_power']} "
+            f"| {cf_input_no_load(corner) * 1e9:.0f}, {cf_input_no_load(corner, 'low_power') * 1e9:.0f} "
             f"| {figures['divider_lag'] * 1e9:g} | {figures['c_a'] * 1e12:g} | {figures['gm_ota'] * 1e6:g} |")
     sources = sorted({source for corner in CORNERS for _, source in CELL_FIGURES[corner].values()})
-    lines += ["", "Sources of the entries:", ""] + [f"- {source}" for source in sources + [KI_FLOOR[1], KI_CLAMP_CELL[1], KI_PROPORTIONAL[1], KI_DEGENERATION[1]]]
+    lines += ["", "Sources of the entries:", ""] + [f"- {source}" for source in sources + [KI_FLOOR[1], KI_CLAMP_CELL[1], KI_PROPORTIONAL[1], KI_DEGENERATION[1], CF_TOP[1], CF_XL[1]]]
     return "\n".join(lines) + "\n"
 
 

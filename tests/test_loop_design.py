@@ -366,3 +366,35 @@ def test_offset_error_doubles_with_one_pedestal():
     tables = stand_in_tables(10.0)
     assert loop_design.classab_offset_error(tables, "tt", "fast", 0.0, 0.0) == pytest.approx(0.10, rel=1e-9)
     assert loop_design.classab_offset_error(tables, "tt", "fast", 0.0, 1.0, (2.0, 1.0)) == pytest.approx(0.20, rel=1e-9)
+
+
+# C_F INPUT AT NO LOAD
+def test_cf_input_no_load_of_known_bias():
+    # (1.1 pF + 0.3 pF) 1.35 kT/q at 27 C over 0.5 uA and 8.5 copies of 5 uA / 50.
+    expected = 1.4e-12 * 1.35 * 8.617e-5 * 300.15 / (0.5e-6 + 8.5 * 0.1e-6)
+    assert loop_design.cf_input_no_load("tt") == pytest.approx(expected, rel=1e-3)
+    assert loop_design.cf_input_no_load("tt", top=0.5e-6 + 1.35e-6) == pytest.approx(expected / 2, rel=1e-3)
+    # Low-power mode's top source is twice fast mode's.
+    low_power = 1.4e-12 * 1.35 * 8.617e-5 * 300.15 / (1e-6 + 8.5 * 0.1e-6)
+    assert loop_design.cf_input_no_load("tt", "low_power") == pytest.approx(low_power, rel=1e-3)
+
+
+def test_cf_input_no_load_follows_temperature():
+    assert loop_design.cf_input_no_load("fast") / loop_design.cf_input_no_load("slow") == pytest.approx(373.15 / 273.15, rel=1e-3)
+
+
+def test_cf_input_without_current_fails():
+    with pytest.raises(ValueError):
+        loop_design.cf_input_no_load("tt", top=-8.5 * loop_design.DIVIDER_CURRENT * loop_design.AB_COPY)
+    with pytest.raises(KeyError):
+        loop_design.cf_input_no_load("tt", "nomode")
+
+
+def test_cell_loop_carries_the_no_load_entry():
+    loop = loop_design.cell_loop("tt")
+    assert loop.cf_input[loop_design.DIVIDER_CURRENT] == pytest.approx(loop_design.cf_input_no_load("tt"))
+    low_power = loop_design.cell_loop("tt", "low_power")
+    assert low_power.cf_input[loop_design.DIVIDER_CURRENT] == pytest.approx(loop_design.cf_input_no_load("tt", "low_power"))
+    assert loop_design.pole_at(loop.gate, loop_design.DIVIDER_CURRENT) == pytest.approx(loop_design.pole_at(loop.gate, 1e-4))
+    held = loop_design.cell_loop("tt", effects=("cf_pole",))
+    assert not isinstance(held.cf_input, dict)

@@ -228,3 +228,43 @@ def test_release_without_the_load_cycle_fails(tmp_path, edit):
 def test_release_without_gate_node_fails(tmp_path):
     run = run_bench(tmp_path, "release", "release_standin.sp", standin_edits=[("vgate VG VSS {sa_gate}\n", "")])
     run.failed(*RELEASE_FIGURES)
+
+
+# NO LOAD AND THE FIRST LOAD
+NOLOAD_FIGURES = ("noload_shift_mv", "vout_noload_mv", "vout_loaded_mv")
+
+
+def test_noload_known_levels(tmp_path):
+    figures = run_bench(tmp_path, "noload", "noload_standin.sp").passed(*NOLOAD_FIGURES)
+    assert figures == pytest.approx([3.0, 1200.0, 1203.0], abs=0.01), figures
+
+
+def test_noload_higher_at_no_load_reads_the_size(tmp_path):
+    run = run_bench(tmp_path, "noload", "noload_standin.sp", sa_noload=1.207, sa_loaded=1.2)
+    assert run.passed(*NOLOAD_FIGURES) == pytest.approx([7.0, 1207.0, 1200.0], abs=0.01)
+
+
+def test_noload_rail_lost_at_no_load_reads_the_distance(tmp_path):
+    # A rail held near an NMOS threshold at no load is flat, and the figure shows how far it is.
+    run = run_bench(tmp_path, "noload", "noload_standin.sp", sa_noload=0.6, sa_loaded=1.2)
+    assert run.passed(*NOLOAD_FIGURES) == pytest.approx([600.0, 600.0, 1200.0], abs=0.01)
+
+
+@pytest.mark.parametrize("params", [dict(sa_drift="3m"), dict(sa_drift_loaded="-3m")], ids=["no_load", "loaded"])
+def test_noload_unsettled_level_fails(tmp_path, params):
+    run_bench(tmp_path, "noload", "noload_standin.sp", **params).failed(*NOLOAD_FIGURES)
+
+
+@pytest.mark.parametrize("params", [dict(sa_noload=0, sa_loaded=0), dict(sa_noload=1.25, sa_loaded=1.25)], ids=["off", "high"])
+def test_noload_without_regulating_rail_fails(tmp_path, params):
+    run_bench(tmp_path, "noload", "noload_standin.sp", **params).failed(*NOLOAD_FIGURES)
+
+
+def test_noload_without_the_load_fails(tmp_path):
+    edit = [("{t_load+5u} 1m)", "{t_load+5u} 0.5m)")]
+    run_bench(tmp_path, "noload", "noload_standin.sp", edit).failed(*NOLOAD_FIGURES)
+
+
+def test_noload_without_the_meter_fails(tmp_path):
+    edit = [("vmeter vout sink 0\n", "rmeter vout sink 1\n")]
+    run_bench(tmp_path, "noload", "noload_standin.sp", edit).failed(*NOLOAD_FIGURES)

@@ -17,17 +17,17 @@ Ramrail is a capacitor-less low-dropout regulator in IHP SG13G2 for the 1.200 V 
 
 Two loops share the pass device. The fast loop is the class-AB buffer: its input pairs compare FBF with VA and integrate the difference on the Miller capacitors (K_I), and C_f feeds the derivative of VOUT into the same integrator (K_P = C_f/C_M). The slow loop is the OTA, which moves VA until FB equals VREF and so sets the DC value. A sense copy of the pass device (two fingers of the pass array) biases the summing circuit, the mesh reference and the input tails, so the gate path speeds up with the load. The input tails take four tenths of the copy's current up to a clamp reached at 0.25 mA, with a floor of 5% of the clamp, so K_I falls towards no load. A tenth of the copy's current adds to the tails without a clamp, so the pairs can always steer more than the copy's chain leaves on the integrating node, and a MOS resistor between each pair's two sources holds g_f near 2/R as the tail grows. While VOUT is below an NMOS threshold, a start-up pull of 2 uA brings the gate down. The OTA holds VA at VREF after enable until FB has come within about 65 mV of VREF and its own nodes have settled, or until a timeout, and a second tail doubles its transconductance from enable until a timer, built as the timeout's, ends after that release, so that the slow loop removes the buffer's offset from the held VA at twice its running speed.
 
-The loop was sized first in sizing/loop_design.py (`make loop`), which repeats the plan's ideal-controller study on the kit's sweep of the pass device and then adds the C_f input's pole, the divider lag, a gate delay that follows the load, the clamped K_I and the slow loop. Its typical-corner table lands within 5.5% of the plan's droop figures and within 1 to 2 degrees of its margins (sizing/tables/loop_design.md, generated). With the cells' own C_f, C_M, g_f, C_A and gm_OTA, and with the plan's gate-path targets in place of measured delays, it predicts (model, from a run of `make loop` on the committed script):
+The loop was sized first in sizing/loop_design.py (`make loop`), which repeats the plan's ideal-controller study on the kit's sweep of the pass device and then adds the C_f input's pole, the divider lag, a gate delay that follows the load, the clamped K_I and the slow loop. Its typical-corner table lands within 5.5% of the plan's droop figures and within 1 to 2 degrees of its margins (sizing/tables/loop_design.md, generated). With the cells' own C_f, C_M, g_f, C_A and gm_OTA, the C_f input's pole at no load from its bias (the top source and the copy's share), and the plan's gate-path targets in place of measured delays elsewhere, it predicts (model, from a run of `make loop` on the committed script):
 
 | corner | droop, fast mode | worst margin, fast mode | worst margin, low-power mode | slow-loop crossover |
 |---|---|---|---|---|
-| tt | 164 mV | 44.0° (no load, 150 pF) | 44.3° (no load, 150 pF) | 27 kHz |
-| slow | 163 mV | 53.4° (1 mA, 50 pF) | 58.8° (1 mA, 50 pF) | 25 kHz |
-| fast | 187 mV | 41.7° (no load, 150 pF) | 41.9° (no load, 150 pF) | 29 kHz |
-| slow-hot crossing | 196 mV | 46.4° (no load, 150 pF) | 46.6° (no load, 150 pF) | 28 kHz |
-| fast-cold crossing | 153 mV | 45.5° (no load, 150 pF) | 45.8° (no load, 150 pF) | 26 kHz |
+| tt | 164 mV | 43.0° (no load, 150 pF) | 43.6° (no load, 150 pF) | 27 kHz |
+| slow | 163 mV | 53.4° (1 mA, 50 pF) | 58.0° (no load, 150 pF) | 25 kHz |
+| fast | 187 mV | 40.8° (no load, 150 pF) | 41.3° (no load, 150 pF) | 29 kHz |
+| slow-hot crossing | 196 mV | 45.4° (no load, 150 pF) | 45.9° (no load, 150 pF) | 28 kHz |
+| fast-cold crossing | 153 mV | 44.4° (no load, 150 pF) | 45.0° (no load, 150 pF) | 26 kHz |
 
-While the OTA's start-up boost doubles gm_OTA, the same script predicts (model, same run of `make loop`) a slow-loop time constant C_A/gm_OTA of 2.8 to 3.2 us instead of 5.5 to 6.4 us, so that a 70 mV offset of FB leaves the 2% band in 4.9 to 5.6 us instead of 9.7 to 11.2 us, and a worst margin at the pass gate of 33.8 to 55.6° for the time the boost lasts (lowest at the fast corner, no load, 150 pF), against 41.7 to 58.8° (sizing/tables/loop_design.md, "Slow loop during the start-up boost").
+While the OTA's start-up boost doubles gm_OTA, the same script predicts (model, same run of `make loop`) a slow-loop time constant C_A/gm_OTA of 2.8 to 3.2 us instead of 5.5 to 6.4 us, so that a 70 mV offset of FB leaves the 2% band in 4.9 to 5.6 us instead of 9.7 to 11.2 us, and a worst margin at the pass gate of 33.6 to 54.7° for the time the boost lasts (lowest at the fast corner, no load, 150 pF), against 40.8 to 58.0° (sizing/tables/loop_design.md, "Slow loop during the start-up boost").
 
 The script takes the plan's 6, 2.5 and 0.7 ns of gate-path delay at 0.1, 1 and 10 mA, and 2 ns at 1 mA in low-power mode. The gatepath bench now measures the path from VOUT through C_f to VG with the regulator loop open and reads its phase at 10 MHz as a delay (extracted OTA and buffer, in the CI run named under Results): 3.9 to 4.6 ns at 0.1 mA, 6.7 to 8.4 ns at 1 mA, 7.1 to 8.3 ns at 10 mA and 9.9 to 10.9 ns at 1 mA in low-power mode at tt and fast (no operating point at slow), with a gain of 2.15 to 2.21 at 10 mA where K_P is 1.4. The path is not flat there: the sense copy's own loop lifts it near 2.5 MHz, and in one dev run of the bench on the schematic with the copy's drain held apart above 1 MHz the tt figures fell to 4.6, 3.4 and 1.5 ns (doc/notes, "Gate path slower than the plan"). Read as pure delays, 7.1 ns at the 95 to 123 MHz crossover of the 10 mA cases with no SRAM would leave no margin, while those cases keep 34.6 deg or more, so the figures are not fed to the script. The transistors' figures stand beside the script's predictions in the results below.
 
@@ -46,7 +46,7 @@ The figures in the tables and paragraphs of this section come from one `signoff 
 | droop, 0.1 to 10 mA in 100 ns, fast mode | ≤ 150 mV | 405 (fast), 467 (tt), 590 mV (slow) (not met) | 163 to 187 mV | droop |
 | load_regulation, 0 to 10 mA, fast mode | ≤ 8 mV | 0.018 (tt), 0.086 (fast), 0.279 mV (slow) | | loadreg |
 | iq_fast, iq_lp, tt | ≤ 160 uA, ≤ 40 uA | 75.3 uA, 32.5 uA | | iq |
-| phase_margin, 24 cases, worse of the gate and VA probes | ≥ 45 deg | 33.7 deg worst (fast, low-power mode, 1 mA, no SRAM); 20 of 24 cases 47.3 to 74.4 deg, four below 45 deg (not met) | 41.7 to 58.8 deg | stability |
+| phase_margin, 24 cases, worse of the gate and VA probes | ≥ 45 deg | 33.7 deg worst (fast, low-power mode, 1 mA, no SRAM); 20 of 24 cases 47.3 to 74.4 deg, four below 45 deg (not met) | 40.8 to 58.0 deg | stability |
 | buffer_phase_margin | ≥ 45 deg | 56.0 to 66.6 deg (also on the buffer alone) | | buffer_loop |
 | classab_phase_margin | ≥ 45 deg | 52.2 to 72.8 deg | 37.5 to 66.3 deg, crossing at 6.0 to 28 MHz | classab_loop |
 | classab_bias, classab_minimum | 0.6 to 1.6, ≥ 0.25 | 1.12 to 1.34, 0.40 to 0.51 | | classab |
