@@ -54,13 +54,9 @@ XMOFS S ENQ_L VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=
 * Every output is a number of XM1 units. MODE_H adds three units for each one that
 * stays on in low-power mode, so the ratio of four rests on matching alone.
 XMO IB_OTA NG VSS VSS sg13_hv_nmos w=4u l=4u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1 uA in both modes
-* IB_BUF sets the buffer's summing circuit, whose offset at no load must stay inside what
-* the input tails' floor can steer, so fast mode takes the smaller part. Low-power mode
-* takes twice as much: its weaker output stage slews the pass gate at the summing
-* circuit's current over C_M at start-up.
-XMB IB_BUF NG VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 0.25 uA, the fast-mode part
-XMBL DB NG VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 0.25 uA more in low-power mode
-XMBS DB MODE_H IB_BUF VIN sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; mode switch, on with MODE_H low, VSG about 1.1 V
+XMB IB_BUF NG VSS VSS sg13_hv_nmos w=4u l=4u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 0.5 uA, low-power part
+XMBF DB NG VSS VSS sg13_hv_nmos w=4u l=4u m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1.5 uA more in fast mode
+XMBS IB_BUF MODE_H DB VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; mode switch, a few mV at 1.5 uA
 XMR IREF_AB NG VSS VSS sg13_hv_nmos w=4u l=4u m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 0.75 uA, low-power part
 XMRF DR NG VSS VSS sg13_hv_nmos w=4u l=4u m=9 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 2.25 uA more in fast mode
 XMRS IREF_AB MODE_H DR VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; mode switch

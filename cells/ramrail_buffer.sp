@@ -23,9 +23,9 @@ XMOFFSA SA ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2
 XMOFFTN TN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; NMOS tail off
 
 * BIAS
-XMPB IB IB VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; unit at IB, 0.25 uA in fast mode and 0.5 uA in low-power mode, weak inversion
-XMPBN NB IB VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; one unit, IB
-XMNB NB NB VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; NMOS unit, at IB here
+XMPB IB IB VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; unit at 2 uA, 0.2 uA/um, gm/ID 13 at L 1u, tt table
+XMPBN NB IB VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; one unit, 2 uA
+XMNB NB NB VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; NMOS unit at 2 uA, 0.4 uA/um at L 1u, tt table
 XMPR IREF IREF VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; unit at I_REF
 XMPRN NREF IREF VIN VIN sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; I_REF into the reference diode
 XMNREF NREF NREF VSS VSS sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 0.5 to 3.3 uA/um from no load to 10 mA, long so that XL and XR keep 0.15 V at no load, tt table
@@ -36,8 +36,8 @@ XMNF NF NF VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ;
 * CASCODE BIAS
 * The PMOS cascodes carry the adaptive current, so their gate follows it: the diode
 * runs at four times their density and keeps about 0.2 V across the top sources.
-XMPQ VBPC VBPC VIN VIN sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 0.06 to 10 uA/um from no load in fast mode to 10 mA, tt table
-XMNQ VBPC NB VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; one NMOS unit, IB
+XMPQ VBPC VBPC VIN VIN sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 0.5 to 10 uA/um, tt table
+XMNQ VBPC NB VSS VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; one NMOS unit, 2 uA
 XMSNQ VBPC SA VSS VSS sg13_hv_nmos w=15u l=1u ng=2 as=5.1p ad=5.1p ps=31.36u pd=31.36u  ; 0.15 of the sense diode, 30 uA at 10 mA
 
 * SENSE CHAIN
@@ -110,8 +110,8 @@ XMSDN SUD VOUT VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68
 * SUMMING CIRCUIT
 * The left cascodes are the common-gate input of C_f. A fall of VOUT pulls XL
 * down, XMCNL takes more from MIRA, the mirror sinks less at XR and VG falls.
-XMSL YL IB VIN VIN sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u  ; two units, 0.5 uA in fast mode, so the summing mirror's offset at no load stays inside the tails' floor, and 1 uA in low-power mode
-XMSR YR IB VIN VIN sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u  ; matched to XMSL
+XMSL YL IB VIN VIN sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u  ; two units, 4 uA
+XMSR YR IB VIN VIN sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u  ; two units, 4 uA
 XMCPL MIRA VBPC YL VIN sg13_hv_pmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  ; twice a mesh cascode, matches the right branch
 XMCNL MIRA NREF XL VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  ; twice a mesh NMOS, 2.5 mS at 10 mA
 XMML XL MIRA VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10 as=22p ad=19p ps=124.4u pd=103.8u  ; 2 uA/um at 10 mA, VDSAT 0.15 V, tt table

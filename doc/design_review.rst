@@ -605,11 +605,12 @@ Whether a row is met is reported by the bench named in it, not in this table.
      - classab_phase_margin_full_load (classab_loop.sp)
      - Yes
    * - 42
-     - Fast mode, no load: the summing mirror's mismatch, with 4 uA top
-       sources, exceeded what the tails' floor steers in three of six samples.
-     - Lost the rail
-     - IB_BUF inverted by mode: top sources 0.5 uA fast, 1 uA low-power.
-     - noload_shift, noload_shift_lp (noload.sp)
+     - Fast mode, no load: summing-mirror mismatch on 4 uA top sources
+       exceeds the tails' floor in three of six samples.
+     - Loses the rail
+     - None after four attempts; smaller top sources cost droop or the
+       low-power start. Open.
+     - noload_shift (noload.sp)
      - Yes
    * - M1
      - The first circuit's start-up bench compared with ``>`` inside a

@@ -97,7 +97,7 @@ KI_DEGENERATION = (0.39, CELL + ": XMRP and XMRN, gm R/2 of a pair device at the
 # copy's share there, 8.5 copy currents (one from XMSPL and eight from the light-load branch, less the half
 # that XMSNL takes back), in weak inversion, so its pole is g_m / (C_f + C_XL) with g_m = I / (n U_T). This
 # entry sits at the no-load pass current; the gate-path table's 0.1 mA entry would otherwise hold below it.
-CF_TOP = ({"fast": 0.5e-6, "low_power": 1e-6}, CELL + ": XMSL, two IB units, and cells/ramrail_bias.sp: IB_BUF 0.25 uA in fast mode, 0.5 uA in low-power mode")
+CF_TOP = ({"fast": 4e-6, "low_power": 1e-6}, CELL + ": XMSL, two IB units, 4 uA in fast mode and 1 uA in low-power mode")
 CF_COPY_SHARE = 8.5
 CF_XL = (0.3e-12, CELL + ": XL's own capacitance, the drains of XMML, XMSNL and XMIP2 with the source of XMCNL, estimated")
 N_WEAK = 1.35  # weak-inversion slope factor of the sg13_hv NMOS, from the kit's 92 mV/dec at 27 C (design review, row 4)

@@ -370,11 +370,11 @@ def test_offset_error_doubles_with_one_pedestal():
 
 # C_F INPUT AT NO LOAD
 def test_cf_input_no_load_of_known_bias():
-    # (1.1 pF + 0.3 pF) 1.35 kT/q at 27 C over 0.5 uA and 8.5 copies of 5 uA / 50.
-    expected = 1.4e-12 * 1.35 * 8.617e-5 * 300.15 / (0.5e-6 + 8.5 * 0.1e-6)
+    # (1.1 pF + 0.3 pF) 1.35 kT/q at 27 C over 4 uA and 8.5 copies of 5 uA / 50.
+    expected = 1.4e-12 * 1.35 * 8.617e-5 * 300.15 / (4e-6 + 8.5 * 0.1e-6)
     assert loop_design.cf_input_no_load("tt") == pytest.approx(expected, rel=1e-3)
-    assert loop_design.cf_input_no_load("tt", top=0.5e-6 + 1.35e-6) == pytest.approx(expected / 2, rel=1e-3)
-    # Low-power mode's top source is twice fast mode's.
+    assert loop_design.cf_input_no_load("tt", top=0.5e-6) == pytest.approx(expected * 4.85 / 1.35, rel=1e-3)
+    # Low-power mode's top source is a quarter of fast mode's.
     low_power = 1.4e-12 * 1.35 * 8.617e-5 * 300.15 / (1e-6 + 8.5 * 0.1e-6)
     assert loop_design.cf_input_no_load("tt", "low_power") == pytest.approx(low_power, rel=1e-3)
 

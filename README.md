@@ -21,13 +21,13 @@ The loop was sized first in sizing/loop_design.py (`make loop`), which repeats t
 
 | corner | droop, fast mode | worst margin, fast mode | worst margin, low-power mode | slow-loop crossover |
 |---|---|---|---|---|
-| tt | 164 mV | 43.0° (no load, 150 pF) | 43.6° (no load, 150 pF) | 27 kHz |
+| tt | 164 mV | 43.8° (no load, 150 pF) | 43.6° (no load, 150 pF) | 27 kHz |
 | slow | 163 mV | 53.4° (1 mA, 50 pF) | 58.0° (no load, 150 pF) | 25 kHz |
-| fast | 187 mV | 40.8° (no load, 150 pF) | 41.3° (no load, 150 pF) | 29 kHz |
-| slow-hot crossing | 196 mV | 45.4° (no load, 150 pF) | 45.9° (no load, 150 pF) | 28 kHz |
-| fast-cold crossing | 153 mV | 44.4° (no load, 150 pF) | 45.0° (no load, 150 pF) | 26 kHz |
+| fast | 187 mV | 41.5° (no load, 150 pF) | 41.3° (no load, 150 pF) | 29 kHz |
+| slow-hot crossing | 196 mV | 46.2° (no load, 150 pF) | 45.9° (no load, 150 pF) | 28 kHz |
+| fast-cold crossing | 153 mV | 45.3° (no load, 150 pF) | 45.0° (no load, 150 pF) | 26 kHz |
 
-While the OTA's start-up boost doubles gm_OTA, the same script predicts (model, same run of `make loop`) a slow-loop time constant C_A/gm_OTA of 2.8 to 3.2 us instead of 5.5 to 6.4 us, so that a 70 mV offset of FB leaves the 2% band in 4.9 to 5.6 us instead of 9.7 to 11.2 us, and a worst margin at the pass gate of 33.6 to 54.7° for the time the boost lasts (lowest at the fast corner, no load, 150 pF), against 40.8 to 58.0° (sizing/tables/loop_design.md, "Slow loop during the start-up boost").
+While the OTA's start-up boost doubles gm_OTA, the same script predicts (model, same run of `make loop`) a slow-loop time constant C_A/gm_OTA of 2.8 to 3.2 us instead of 5.5 to 6.4 us, so that a 70 mV offset of FB leaves the 2% band in 4.9 to 5.6 us instead of 9.7 to 11.2 us, and a worst margin at the pass gate of 33.8 to 54.7° for the time the boost lasts (lowest at the fast corner, no load, 150 pF), against 41.3 to 58.0° (sizing/tables/loop_design.md, "Slow loop during the start-up boost").
 
 The script takes the plan's 6, 2.5 and 0.7 ns of gate-path delay at 0.1, 1 and 10 mA, and 2 ns at 1 mA in low-power mode. The gatepath bench now measures the path from VOUT through C_f to VG with the regulator loop open and reads its phase at 10 MHz as a delay (extracted OTA and buffer, in the CI run named under Results): 3.9 to 4.6 ns at 0.1 mA, 6.7 to 8.4 ns at 1 mA, 7.1 to 8.3 ns at 10 mA and 9.9 to 10.9 ns at 1 mA in low-power mode at tt and fast (no operating point at slow), with a gain of 2.15 to 2.21 at 10 mA where K_P is 1.4. The path is not flat there: the sense copy's own loop lifts it near 2.5 MHz, and in one dev run of the bench on the schematic with the copy's drain held apart above 1 MHz the tt figures fell to 4.6, 3.4 and 1.5 ns (doc/notes, "Gate path slower than the plan"). Read as pure delays, 7.1 ns at the 95 to 123 MHz crossover of the 10 mA cases with no SRAM would leave no margin, while those cases keep 34.6 deg or more, so the figures are not fed to the script. The transistors' figures stand beside the script's predictions in the results below.
 
@@ -46,7 +46,7 @@ The figures in the tables and paragraphs of this section come from one `signoff 
 | droop, 0.1 to 10 mA in 100 ns, fast mode | ≤ 150 mV | 405 (fast), 467 (tt), 590 mV (slow) (not met) | 163 to 187 mV | droop |
 | load_regulation, 0 to 10 mA, fast mode | ≤ 8 mV | 0.018 (tt), 0.086 (fast), 0.279 mV (slow) | | loadreg |
 | iq_fast, iq_lp, tt | ≤ 160 uA, ≤ 40 uA | 75.3 uA, 32.5 uA | | iq |
-| phase_margin, 24 cases, worse of the gate and VA probes | ≥ 45 deg | 33.7 deg worst (fast, low-power mode, 1 mA, no SRAM); 20 of 24 cases 47.3 to 74.4 deg, four below 45 deg (not met) | 40.8 to 58.0 deg | stability |
+| phase_margin, 24 cases, worse of the gate and VA probes | ≥ 45 deg | 33.7 deg worst (fast, low-power mode, 1 mA, no SRAM); 20 of 24 cases 47.3 to 74.4 deg, four below 45 deg (not met) | 41.3 to 58.0 deg | stability |
 | buffer_phase_margin | ≥ 45 deg | 56.0 to 66.6 deg (also on the buffer alone) | | buffer_loop |
 | classab_phase_margin | ≥ 45 deg | 52.2 to 72.8 deg | 37.5 to 66.3 deg, crossing at 6.0 to 28 MHz | classab_loop |
 | classab_bias, classab_minimum | 0.6 to 1.6, ≥ 0.25 | 1.12 to 1.34, 0.40 to 0.51 | | classab |
@@ -66,12 +66,16 @@ The project's own rows in signoff/ramrail.toml hold the plan's checks that the s
 | slow_loop_tau, slow loop time constant at 1 mA | ≤ 7 us (SETTLE/5) | 4.4 to 6.1 us | slowloop |
 | summing_offset_ratio, offset current at no load over the tails' floor, six samples at tt | ≤ 0.25 | 1.50 to 1.85 in samples 2, 4 and 5; no operating point in samples 1, 3 and 6 (not met) | summing |
 | summing_net_ratio, net current on the integrating node at 10 mA over the clamped tail, same samples | ≤ 0.25 | 0.02 to 0.23 in samples 2, 4 and 5 (not met) | summing |
+| noload_shift, start-up at no load in fast mode and then 1 mA, VOUT's two settled levels apart, on mismatch samples | ≤ 8 mV | 0.016 to 1.22 mV in 11 of 18 runs; samples 3 and 5 hold VOUT at 0.49 to 0.63 V at no load, sample 4 at 1.73 to 1.94 V, slow sample 3 at 1.258 V (not met) | noload |
+| noload_shift_lp, the same in low-power mode | ≤ 8 mV | 0.008 to 1.13 mV, all 18 runs | noload |
 | release_error, 0.1 to 10 mA and back, on mismatch samples | ≤ 12 mV | 0.06 to 5.7 mV in 16 of 18 runs; 21.6 and 22.1 mV in tt and slow sample 4 (not met) | release |
 | sense_loop_gain, peak gain of the sense copy's own loop (stretch) | ≤ 0 dB | -6.7 dB at fast, no crossover; no operating point at tt and slow | sense_loop |
 | gate_delay_0p1ma, _1ma, _10ma, _1ma_lp, gate path's phase at 10 MHz as a delay (stretch) | 6, 2.5, 0.7, 2 ns | 3.9 to 4.6, 6.7 to 8.4, 7.1 to 8.3, 9.9 to 10.9 ns (no operating point at slow in low-power mode) | gatepath |
 | gate_gain_10ma, ground_current_10ma (stretch) | none | 2.15 to 2.21, 1.14 to 1.25 mA | gatepath |
 
 Start-up: the start-up bench takes the final value over the last 5 us of a run that ends 60 us after each event, and every case settles within 10.84 us at tt, slow and fast and within 11.7 us at the slow-hot crossing, where a `signoff sim` of the bench on the cells of commit a3132d0, before the OTA's start-up boost, took 20.3 to 20.4 us. At start-up in low-power mode with a load and no SRAM capacitance, VOUT overshoots towards VIN before it settles: by 0.52 to 0.54 V at 1 mA at tt, slow and the slow-hot crossing and 0.22 V at the fast corner (the same CI run).
+
+No load on mismatch samples: the rows noload_shift and noload_shift_lp have their figures from a `signoff sim` of the no-load bench on the present cells with the OTA and the buffer extracted, not from the CI run named above. In fast mode three of the six samples lose the rail at some corner, because at no load the summing mirror's offset, 9 to 11% of its 3.7 to 6.4 uA in samples 3 and 4, needs more than the input tails' floor can steer; in low-power mode, with a quarter of the top sources' current, the same samples need up to 1.66 times the tail against the pairs' 2 and hold. Four changes of the top sources and their bias are recorded in doc/notes ("Mismatch samples lose the rail at no load in fast mode"); each held the rail but cost the low-power start at the slow corner or the droop, and none is kept.
 
 The class-AB loop: the loop-design script's class-AB section (sizing/tables/loop_design.md, a model on the sizing tables) gives its crossover at 6.0 to 28.1 MHz at no load and 36.6 to 213 MHz at the mode's full load over the three corners, where the class-AB loop bench, on the extracted buffer, reads 5.7 to 24.4 MHz and 36.6 to 166 MHz in the CI run of commit 134d536. The model's margins, 37.5 to 66.3 deg at no load and -11.7 to 34.3 deg at full load, read low against the bench, since it takes every gate capacitance whole and each pole of the selector apart. It puts the worst pole at ABS, the selector's diode, whose gate is as long as the mesh reference's (doc/notes, "Class-AB loop margin at full load").
 

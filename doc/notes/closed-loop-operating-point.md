@@ -7,4 +7,4 @@ With both loops closed, `op` on the regulator fails: gmin stepping, true gmin st
 The bias core, the VDDD detector, the OTA's hold latch and both loops each have more than one DC solution, and the loops' gain is too high for Newton to find the regulating one from seeds.
 
 ## Fix
-The stability and noise benches take their operating point from `optran` with the supplies ramped to their running values in 5 us and 1 us, over 60 us and 40 us. At no load with 100 pF the supply ramp leaves VOUT above its level, and only the divider's 5 uA brings it down. With the summing circuit's top sources at 0.5 uA in fast mode (note "Mismatch samples lose the rail at no load in fast mode") a development run at the slow corner read VOUT 1.243 V after 40 us, and the stability bench now runs 60 us, after which the same case reads 1.203 V. Each then checks that the state is the regulating one (VOUT within 1.15 to 1.25 V, FB within 20 mV of 0.6 V, VA between 0.45 and 0.75 V, VG below VIN, the buffer's, the class-AB and the OTA's bias branches on) and prints an error line that voids the run otherwise. The check fired in a stability run at tt of an earlier buffer sizing, in low-power mode at no load with 100 pF, where VG sat at VIN after 40 us (`signoff sim signoff/ramrail.toml stability --corner tt`, schematic). The transient benches (droop, load regulation, quiescent current, start-up, trim range) check instead that VOUT is regulating in their own windows. The 24 stability cases now take about 60 core-minutes.
+The stability and noise benches take their operating point from `optran` over 40 us from enable with the supplies at their running values, well inside the 100 us limit, because the new loop regulates within about 16 us at every corner. Each then checks that the state is the regulating one (VOUT within 1.15 to 1.25 V, FB within 20 mV of 0.6 V, VA between 0.45 and 0.75 V, VG below VIN, the buffer's, the class-AB and the OTA's bias branches on) and prints an error line that voids the run otherwise. The check fired in a stability run at tt of an earlier buffer sizing, in low-power mode at no load with 100 pF, where VG sat at VIN after 40 us (`signoff sim signoff/ramrail.toml stability --corner tt`, schematic). The transient benches (droop, load regulation, quiescent current, start-up, trim range) check instead that VOUT is regulating in their own windows. The 24 stability cases now take about 60 core-minutes.

@@ -42,19 +42,19 @@ The worst margin is taken over no load, 5 uA, 20 uA, 0.1, 1 and 10 mA with 50 an
 
 ## Prediction from the cell figures
 
-Every effect is on: the C_f input's pole, the divider's lag on the integral path, the gate-path delay and K_I following the sense copy's current (the cell's tails: clamped part, floor and unclamped part, through the pairs' source resistors), and the slow loop. The worst margin is taken over the loads of the mode with 50 and 150 pF, with the loop broken at the pass gate and at VA. Low-power mode has no droop row. The lowest margin is 40.8° (fast, no load, 150 pF, gate, fast mode), and the largest droop is 196 mV (slow-hot).
+Every effect is on: the C_f input's pole, the divider's lag on the integral path, the gate-path delay and K_I following the sense copy's current (the cell's tails: clamped part, floor and unclamped part, through the pairs' source resistors), and the slow loop. The worst margin is taken over the loads of the mode with 50 and 150 pF, with the loop broken at the pass gate and at VA. Low-power mode has no droop row. The lowest margin is 41.3° (fast, no load, 150 pF, gate, low-power mode), and the largest droop is 196 mV (slow-hot).
 
 | corner | mode | K_P | K_I (1/s) | droop (mV) | worst margin | where | highest fast crossover | lowest fast crossover | slow crossover | cell figures |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | fast | 1.375 | 2.62e7 | 164 | 43.0° | tt, no load, 150 pF, gate | 137 MHz (10 mA, 50 pF) | 245 kHz (no load, 150 pF) | 27.1 kHz to 27.4 kHz | cell sizes, OTA bench, gate path from plan targets |
+| tt | fast | 1.375 | 2.62e7 | 164 | 43.8° | tt, no load, 150 pF, gate | 137 MHz (10 mA, 50 pF) | 242 kHz (no load, 150 pF) | 27.1 kHz to 27.5 kHz | cell sizes, OTA bench, gate path from plan targets |
 | tt | low-power | 1.375 | 2.62e7 | none | 43.6° | tt, no load, 150 pF, gate | 39.6 MHz (1 mA, 50 pF) | 244 kHz (no load, 150 pF) | 27.1 kHz to 27.4 kHz | cell sizes, OTA bench, gate path from plan targets |
-| slow | fast | 1.375 | 1.5e7 | 163 | 53.4° | slow, 1 mA, 50 pF, gate | 137 MHz (10 mA, 50 pF) | 226 kHz (no load, 150 pF) | 24.7 kHz to 25.1 kHz | cell sizes, OTA bench, gate path from plan targets |
+| slow | fast | 1.375 | 1.5e7 | 163 | 53.4° | slow, 1 mA, 50 pF, gate | 137 MHz (10 mA, 50 pF) | 223 kHz (no load, 150 pF) | 24.7 kHz to 25.1 kHz | cell sizes, OTA bench, gate path from plan targets |
 | slow | low-power | 1.375 | 1.5e7 | none | 58.0° | slow, no load, 150 pF, gate | 41 MHz (1 mA, 50 pF) | 225 kHz (no load, 150 pF) | 24.7 kHz to 25.1 kHz | cell sizes, OTA bench, gate path from plan targets |
-| fast | fast | 1.375 | 2.19e7 | 187 | 40.8° | fast, no load, 150 pF, gate | 131 MHz (10 mA, 50 pF) | 195 kHz (no load, 150 pF) | 28.6 kHz to 29.3 kHz | cell sizes, OTA bench, gate path from plan targets |
+| fast | fast | 1.375 | 2.19e7 | 187 | 41.5° | fast, no load, 150 pF, gate | 131 MHz (10 mA, 50 pF) | 192 kHz (no load, 150 pF) | 28.6 kHz to 29.3 kHz | cell sizes, OTA bench, gate path from plan targets |
 | fast | low-power | 1.375 | 2.19e7 | none | 41.3° | fast, no load, 150 pF, gate | 36.3 MHz (1 mA, 50 pF) | 194 kHz (no load, 150 pF) | 28.6 kHz to 29.3 kHz | cell sizes, OTA bench, gate path from plan targets |
-| slow-hot | fast | 1.375 | 1.75e7 | 196 | 45.4° | slow-hot, no load, 150 pF, gate | 117 MHz (10 mA, 50 pF) | 180 kHz (no load, 150 pF) | 27.6 kHz to 28.3 kHz | cell sizes, OTA bench, gate path from plan targets |
+| slow-hot | fast | 1.375 | 1.75e7 | 196 | 46.2° | slow-hot, no load, 150 pF, gate | 117 MHz (10 mA, 50 pF) | 177 kHz (no load, 150 pF) | 27.6 kHz to 28.4 kHz | cell sizes, OTA bench, gate path from plan targets |
 | slow-hot | low-power | 1.375 | 1.75e7 | none | 45.9° | slow-hot, no load, 150 pF, gate | 35.2 MHz (1 mA, 50 pF) | 179 kHz (no load, 150 pF) | 27.6 kHz to 28.4 kHz | cell sizes, OTA bench, gate path from plan targets |
-| fast-cold | fast | 1.375 | 2.81e7 | 153 | 44.4° | fast-cold, no load, 150 pF, gate | 145 MHz (10 mA, 50 pF) | 273 kHz (no load, 150 pF) | 25.5 kHz to 25.7 kHz | cell sizes, OTA bench, gate path from plan targets |
+| fast-cold | fast | 1.375 | 2.81e7 | 153 | 45.3° | fast-cold, no load, 150 pF, gate | 145 MHz (10 mA, 50 pF) | 269 kHz (no load, 150 pF) | 25.5 kHz to 25.8 kHz | cell sizes, OTA bench, gate path from plan targets |
 | fast-cold | low-power | 1.375 | 2.81e7 | none | 45.0° | fast-cold, no load, 150 pF, gate | 41.9 MHz (1 mA, 50 pF) | 271 kHz (no load, 150 pF) | 25.5 kHz to 25.7 kHz | cell sizes, OTA bench, gate path from plan targets |
 
 ## Slow loop during the start-up boost
@@ -63,15 +63,15 @@ With gm_OTA times 2 (cells/ramrail_ota.sp: XBT, a second tail equal to XMT, on u
 
 | corner | mode | worst margin | where | slow crossover | C_A/gm_OTA (us) | with the boost (us) | offset removed in (us) | with the boost (us) |
 |---|---|---|---|---|---|---|---|---|
-| tt | fast | 38.1° | tt, no load, 150 pF, gate | 53.6 kHz to 56.5 kHz | 5.9 | 2.9 | 10.3 | 5.2 |
+| tt | fast | 38.6° | tt, no load, 150 pF, gate | 53.6 kHz to 56.7 kHz | 5.9 | 2.9 | 10.3 | 5.2 |
 | tt | low-power | 38.5° | tt, no load, 150 pF, gate | 53.6 kHz to 56.6 kHz | 5.9 | 2.9 | 10.3 | 5.2 |
-| slow | fast | 53.4° | slow, 1 mA, 50 pF, gate | 47.9 kHz to 50.6 kHz | 6.4 | 3.2 | 11.2 | 5.6 |
+| slow | fast | 53.4° | slow, 1 mA, 50 pF, gate | 47.9 kHz to 50.7 kHz | 6.4 | 3.2 | 11.2 | 5.6 |
 | slow | low-power | 54.7° | slow, no load, 150 pF, gate | 47.9 kHz to 50.6 kHz | 6.4 | 3.2 | 11.2 | 5.6 |
-| fast | fast | 33.6° | fast, no load, 150 pF, gate | 56.3 kHz to 61.9 kHz | 5.5 | 2.8 | 9.7 | 4.9 |
+| fast | fast | 33.8° | fast, no load, 150 pF, gate | 56.4 kHz to 62.2 kHz | 5.5 | 2.8 | 9.7 | 4.9 |
 | fast | low-power | 33.9° | fast, no load, 150 pF, gate | 56.3 kHz to 62 kHz | 5.5 | 2.8 | 9.7 | 4.9 |
-| slow-hot | fast | 38.2° | slow-hot, no load, 150 pF, gate | 53.8 kHz to 59.5 kHz | 5.7 | 2.9 | 10.1 | 5.0 |
+| slow-hot | fast | 38.5° | slow-hot, no load, 150 pF, gate | 53.9 kHz to 59.8 kHz | 5.7 | 2.9 | 10.1 | 5.0 |
 | slow-hot | low-power | 38.5° | slow-hot, no load, 150 pF, gate | 53.8 kHz to 59.6 kHz | 5.7 | 2.9 | 10.1 | 5.0 |
-| fast-cold | fast | 40.5° | fast-cold, no load, 150 pF, gate | 50.6 kHz to 52.6 kHz | 6.2 | 3.1 | 11.0 | 5.5 |
+| fast-cold | fast | 41.1° | fast-cold, no load, 150 pF, gate | 50.6 kHz to 52.7 kHz | 6.2 | 3.1 | 11.0 | 5.5 |
 | fast-cold | low-power | 41.0° | fast-cold, no load, 150 pF, gate | 50.6 kHz to 52.6 kHz | 6.2 | 3.1 | 11.0 | 5.5 |
 
 ## Effects added in turn, slow-hot crossing, fast mode
@@ -81,9 +81,9 @@ With gm_OTA times 2 (cells/ramrail_ota.sp: XBT, a second tail equal to XMT, on u
 | none (one pole at its 10 mA value) | 227 | 15.6° | slow-hot, no load, 150 pF, gate | cell sizes, OTA bench, gate path from plan targets |
 | C_f input pole | 227 | 15.7° | slow-hot, no load, 150 pF, gate | cell sizes, OTA bench, gate path from plan targets |
 | C_f input pole, divider lag | 232 | 15.1° | slow-hot, no load, 150 pF, gate | cell sizes, OTA bench, gate path from plan targets |
-| C_f input pole, divider lag, gate delay follows the load | 230 | 13.7° | slow-hot, no load, 150 pF, gate | cell sizes, OTA bench, gate path from plan targets |
-| C_f input pole, divider lag, gate delay follows the load, K_I follows the sense copy | 196 | 50.6° | slow-hot, no load, 150 pF, gate | cell sizes, OTA bench, gate path from plan targets |
-| C_f input pole, divider lag, gate delay follows the load, K_I follows the sense copy, slow loop | 196 | 45.4° | slow-hot, no load, 150 pF, gate | cell sizes, OTA bench, gate path from plan targets |
+| C_f input pole, divider lag, gate delay follows the load | 230 | 14.2° | slow-hot, no load, 150 pF, gate | cell sizes, OTA bench, gate path from plan targets |
+| C_f input pole, divider lag, gate delay follows the load, K_I follows the sense copy | 196 | 51.7° | slow-hot, no load, 150 pF, gate | cell sizes, OTA bench, gate path from plan targets |
+| C_f input pole, divider lag, gate delay follows the load, K_I follows the sense copy, slow loop | 196 | 46.2° | slow-hot, no load, 150 pF, gate | cell sizes, OTA bench, gate path from plan targets |
 
 ## Class-AB control loop
 
@@ -143,11 +143,11 @@ A gate-path delay is the output stage's pole plus the C_f input's pole at that p
 
 | corner | C_f (pF) | C_M (pF) | g_f (uS) | K_I (1/s) | gate path, fast, at 0.1, 1, 10 mA (ns) | gate path, low power, at 0.1, 1 mA (ns) | C_f input at no load, fast, low power (ns) | divider lag (ns) | C_A (pF) | gm_OTA (uS) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.1 | 0.8 | 42 | 2.62e7 | 6, 2.5, 0.7 | 4.8, 2 | 36, 26 | 3 | 8.9 | 1.52 |
-| slow | 1.1 | 0.8 | 24 | 1.5e7 | 6, 2.5, 0.7 | 4.7, 2 | 33, 24 | 3 | 8.9 | 1.4 |
-| fast | 1.1 | 0.8 | 35 | 2.19e7 | 6, 2.5, 0.7 | 5.2, 2 | 45, 33 | 3 | 8.9 | 1.61 |
-| slow-hot | 1.1 | 0.8 | 28 | 1.75e7 | 6, 2.5, 0.7 | 5.2, 2 | 45, 33 | 3 | 8.9 | 1.56 |
-| fast-cold | 1.1 | 0.8 | 45 | 2.81e7 | 6, 2.5, 0.7 | 4.7, 2 | 33, 24 | 3 | 8.9 | 1.43 |
+| tt | 1.1 | 0.8 | 42 | 2.62e7 | 6, 2.5, 0.7 | 4.8, 2 | 10, 26 | 3 | 8.9 | 1.52 |
+| slow | 1.1 | 0.8 | 24 | 1.5e7 | 6, 2.5, 0.7 | 4.7, 2 | 9, 24 | 3 | 8.9 | 1.4 |
+| fast | 1.1 | 0.8 | 35 | 2.19e7 | 6, 2.5, 0.7 | 5.2, 2 | 13, 33 | 3 | 8.9 | 1.61 |
+| slow-hot | 1.1 | 0.8 | 28 | 1.75e7 | 6, 2.5, 0.7 | 5.2, 2 | 13, 33 | 3 | 8.9 | 1.56 |
+| fast-cold | 1.1 | 0.8 | 45 | 2.81e7 | 6, 2.5, 0.7 | 4.7, 2 | 9, 24 | 3 | 8.9 | 1.43 |
 
 Sources of the entries:
 
@@ -167,5 +167,5 @@ Sources of the entries:
 - cells/ramrail_buffer.sp: XMTC 2:5 of the copy, clamped by XMTK at 2 uA
 - cells/ramrail_buffer.sp: XMTX, 1:10 of the copy, one clamp of tail a mA of pass current
 - cells/ramrail_buffer.sp: XMRP and XMRN, gm R/2 of a pair device at the clamp
-- cells/ramrail_buffer.sp: XMSL, two IB units, and cells/ramrail_bias.sp: IB_BUF 0.25 uA in fast mode, 0.5 uA in low-power mode
+- cells/ramrail_buffer.sp: XMSL, two IB units, 4 uA in fast mode and 1 uA in low-power mode
 - cells/ramrail_buffer.sp: XL's own capacitance, the drains of XMML, XMSNL and XMIP2 with the source of XMCNL, estimated
